@@ -159,11 +159,12 @@ proc measure::linearity {codes currents lsb} {
         zero_code_ua [expr {$i0 * 1e6}]
 }
 
-# Mean of y over t >= tfrom, trapezoidal (ngspice steps are not uniform).
-proc measure::mean_from {t y tfrom} {
+# Mean of y over tfrom <= t <= tto, trapezoidal (ngspice steps are not uniform).
+proc measure::mean_from {t y tfrom {tto ""}} {
     set area 0.0; set span 0.0; set n 0; set last {}
     foreach ti $t yi $y {
         if {$ti < $tfrom} continue
+        if {$tto ne "" && $ti > $tto} break
         incr n
         if {$last ne ""} {
             lassign $last tp yp
@@ -178,8 +179,9 @@ proc measure::mean_from {t y tfrom} {
 }
 
 # Settling. t0: start; band: half-width in amps; tfinal: start of the window
-# whose mean is the final value. Returns dict settle (seconds after t0), final.
-proc measure::settle {t y t0 band tfinal} {
+# whose mean is the final value; tend: end of that window (default: end of
+# the record). Returns dict settle (seconds after t0), final, start (value at t0).
+proc measure::settle {t y t0 band tfinal {tend ""}} {
     set n [llength $t]
     if {$n < 2} { fail "fewer than two time points" }
     for {set i 1} {$i < $n} {incr i} {
@@ -188,17 +190,22 @@ proc measure::settle {t y t0 band tfinal} {
         }
     }
     set tb [lindex $t 0]; set te [lindex $t end]
+    if {$tend ne ""} {
+        if {$tend > $te} { fail "window end $tend after the end of the record ($te)" }
+        set te $tend
+    }
     if {$t0 < $tb || $t0 >= $te} { fail "t0 = $t0 outside the record ($tb .. $te)" }
     if {$tfinal <= $t0 || $tfinal > $te} {
-        fail "final window start $tfinal not within (t0, end of record = $te]"
+        fail "final window start $tfinal not within (t0, end of window = $te]"
     }
     if {$band <= 0} { fail "band must be positive" }
-    set final [mean_from $t $y $tfinal]
-    # points from t0 on, with the value at t0 interpolated
+    set final [mean_from $t $y $tfinal $te]
+    # points from t0 to the window's end, with the value at t0 interpolated
     set ts {}; set ys {}
     for {set i 0} {$i < $n} {incr i} {
         set ti [lindex $t $i]
         if {$ti < $t0} continue
+        if {$ti > $te} break
         if {![llength $ts] && $ti > $t0} {
             set tp [lindex $t [expr {$i - 1}]]; set yp [lindex $y [expr {$i - 1}]]
             lappend ts $t0
@@ -206,11 +213,12 @@ proc measure::settle {t y t0 band tfinal} {
         }
         lappend ts $ti; lappend ys [lindex $y $i]
     }
+    if {[llength $ts] < 2} { fail "fewer than two time points between $t0 and $te" }
     set last -1
     for {set i [expr {[llength $ts] - 1}]} {$i >= 0} {incr i -1} {
         if {abs([lindex $ys $i] - $final) > $band} { set last $i; break }
     }
-    if {$last < 0} { return [dict create settle 0.0 final $final] }
+    if {$last < 0} { return [dict create settle 0.0 final $final start [lindex $ys 0]] }
     set tl [lindex $ts $last]
     if {$last == [llength $ts] - 1 || $tl >= $tfinal} {
         fail "did not settle: outside final +- band at t = $tl, within the final window (from $tfinal)"
@@ -219,7 +227,7 @@ proc measure::settle {t y t0 band tfinal} {
     set tn [lindex $ts [expr {$last + 1}]]; set yn [lindex $ys [expr {$last + 1}]]
     set edge [expr {$yl > $final ? $final + $band : $final - $band}]
     set tc [expr {$tn == $tl ? $tl : $tl + ($edge - $yl) / ($yn - $yl) * ($tn - $tl)}]
-    dict create settle [expr {$tc - $t0}] final $final
+    dict create settle [expr {$tc - $t0}] final $final start [lindex $ys 0]
 }
 
 # Transfer error over the codes given: max |I(code) - I(0) - code*lsb| in % of
@@ -312,6 +320,12 @@ proc measure::loopgain {f T} {
     }
     if {[lindex $M 0] <= 1} {
         fail "|T| = [lindex $M 0] is not above 1 at the first frequency [lindex $f 0] Hz"
+    }
+    # A negative feedback loop starts between 0 (type 0) and -180 degrees (type 2).
+    # Anything else would unwrap into a margin that means nothing, such as 400 degrees.
+    set start [lindex $P 0]
+    if {$start > 45 || $start < -225} {
+        fail "phase [format %.1f $start] deg at the first frequency [lindex $f 0] Hz: not a negative feedback loop"
     }
     for {set i 0} {$i < $n - 1} {incr i} {
         set j [expr {$i + 1}]

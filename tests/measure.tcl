@@ -111,6 +111,35 @@ bad settle_t0_outside settle {--t0 20e-6 settle_rise.txt} "outside the record"
 bad settle_no_t0 settle {settle_rise.txt} "--t0 is required"
 bad settle_missing_column settle {--t0 1e-6 --time t settle_rise.txt} "no column 't'"
 
+# --- steps ---
+set windows {--step settle_us:1e-6:5e-6 --step settle_768_256_us:5e-6:9e-6
+    --step settle_287_799_us:13e-6:17e-6 --step settle_799_287_us:17e-6:21e-6 --worst settle_worst_us}
+set ln [expr {log(1024)}]
+ok steps_worst_last steps [list {*}$windows steps_a.txt] [list \
+    settle_us [expr {0.2 * $ln}] 0.002  settle_768_256_us [expr {0.15 * $ln}] 0.002 \
+    settle_287_799_us [expr {0.12 * $ln}] 0.002  settle_799_287_us [expr {0.25 * $ln}] 0.002 \
+    settle_worst_us [expr {0.25 * $ln}] 0.002  settle_final_ua 76.8 1e-3  settle_768_256_final_ua 25.6 1e-3 \
+    settle_287_799_final_ua 79.9 1e-3  settle_799_287_final_ua 28.7 1e-3]
+ok steps_worst_first steps [list {*}$windows steps_b.txt] [list \
+    settle_us [expr {0.25 * $ln}] 0.002  settle_799_287_us [expr {0.2 * $ln}] 0.002 \
+    settle_worst_us [expr {0.25 * $ln}] 0.002]
+ok steps_sign steps [list --sign -1 {*}$windows steps_a.txt] [list \
+    settle_us [expr {0.2 * $ln}] 0.002  settle_final_ua -76.8 1e-3  settle_768_256_final_ua -25.6 1e-3]
+ok steps_early_t0 steps {--step early_us:0.5e-6:5e-6 steps_a.txt} [list early_us [expr {0.2 * $ln + 0.5}] 0.002]
+ok steps_half_band steps {--band 25e-9 --step settle_us:1e-6:5e-6 steps_a.txt} [list settle_us [expr {0.2 * log(2048)}] 0.002]
+bad steps_not_settled steps [list {*}$windows steps_slow.txt] "settle_287_799_us: did not settle"
+bad steps_no_step steps {--step flat_us:0:0.9e-6 --final 0.3e-6 steps_a.txt} "flat_us: no step"
+bad steps_overlap steps {--step a_us:1e-6:5e-6 --step b_us:4e-6:9e-6 steps_a.txt} "starts before the previous window ends"
+bad steps_past_end steps {--step a_us:17e-6:25e-6 steps_a.txt} "after the end of the record"
+bad steps_short_window steps {--step a_us:1e-6:1.5e-6 steps_a.txt} "not longer than the final span"
+bad steps_name_unit steps {--step settle:1e-6:5e-6 steps_a.txt} "not a figure name ending in _us"
+bad steps_name_twice steps {--step a_us:1e-6:5e-6 --step a_us:5e-6:9e-6 steps_a.txt} "named twice"
+bad steps_garbled_step steps {--step a_us:1e-6 steps_a.txt} "FIG:T0:TEND expected"
+bad steps_none steps {steps_a.txt} "no --step given"
+bad steps_missing_file steps [list --step a_us:1e-6:5e-6 [c no_such_file.txt]] "no such file"
+bad steps_non_numeric steps {--time code --step a_us:1e-6:5e-6 nonnum.txt} "not a number"
+bad steps_missing_column steps {--col i(vx) --step a_us:1e-6:5e-6 steps_a.txt} "no column 'i(vx)'"
+
 # --- transfer ---
 ok transfer_worst_first_neg transfer {trans_a.txt} [list transfer_error_pct [expr {0.8 / 102.3 * 100}] 1e-6 worst_code 1 0]
 ok transfer_worst_last_pos transfer {trans_b.txt} [list transfer_error_pct [expr {0.9 / 102.3 * 100}] 1e-6 worst_code 1023 0]
@@ -151,6 +180,7 @@ ok lg_tian_raw_ngspice loopgain {--tian v(x1),i(vp1),v(x2),i(vp2) tian_raw.txt} 
     dc_gain_db [expr {20 * log10($a0 / hypot(1, 1e3 / $fp))}] 0.01]
 bad lg_no_crossover loopgain {lg_nocross.txt} "no crossover in range"
 bad lg_below_one_first loopgain {lg_low.txt} "not above 1 at the first frequency"
+bad lg_positive_feedback loopgain {lg_positive.txt} "not a negative feedback loop"
 bad lg_nonmonotonic_freq loopgain {lg_nonmono.txt} "frequency not increasing"
 bad lg_missing_vec loopgain {--vec lg lg_int.txt} "no complex column 'lg'"
 bad lg_missing_file_in_list loopgain [list lg_int.txt [c no_such_file.txt]] "no such file"

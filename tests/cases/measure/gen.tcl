@@ -83,6 +83,31 @@ put settle_fall.txt {time i(vpin)} [series fall]
 put settle_glitch.txt {time i(vpin)} [series glitch]
 put settle_slow.txt {time i(vpin)} [series slow]
 
+# steps: 10 ns grid over 0..21 us, five code steps 4 us apart as in the settle
+# bench (256 -> 768 -> 256 -> 287 -> 799 -> 287), each a plain exponential. The
+# 256 -> 287 step is not judged. taus: time constants of the four judged steps.
+proc steps {taus} {
+    set edges {1e-6 5e-6 9e-6 13e-6 17e-6}
+    set levels {25.6e-6 76.8e-6 25.6e-6 28.7e-6 79.9e-6 28.7e-6}
+    set tau [linsert $taus 2 0.1e-6]
+    set rows {}
+    for {set n 0} {$n <= 2100} {incr n} {
+        set t [expr {$n * 10e-9}]
+        set y [lindex $levels 0]
+        foreach edge $edges to [lrange $levels 1 end] tk $tau {
+            if {$t < $edge} break
+            set y [expr {$to + ($y - $to) * exp(-($t - $edge) / $tk)}]
+        }
+        lappend rows [list $t $y]
+    }
+    return $rows
+}
+# worst step last, then first; in steps_slow the 287 -> 799 step (tau 1.5 us)
+# is still moving in its final microsecond
+put steps_a.txt {time i(vpin)} [steps {0.2e-6 0.15e-6 0.12e-6 0.25e-6}]
+put steps_b.txt {time i(vpin)} [steps {0.25e-6 0.15e-6 0.12e-6 0.2e-6}]
+put steps_slow.txt {time i(vpin)} [steps {0.2e-6 0.15e-6 1.5e-6 0.2e-6}]
+
 # loop gains, 20 points a decade. Complex T from numerator / product of
 # (j f/fz) integrator and (1 + j f/fp) poles.
 proc lg {file header f0 f1 k nint poles} {
@@ -111,3 +136,5 @@ lg lg_3pole.txt {frequency t t} 1 1e6 1000 0 {1e3 1e3 1e3}
 lg lg_nocross.txt {frequency t t} 1 5e3 10 0 {1e3}
 # T = 0.5/(1 + j f/1k): below 1 from the start
 lg lg_low.txt {frequency t t} 1 1e6 0.5 0 {1e3}
+# T = -fu/(j f (1 + j f/fp)): the loop gain of lg_pole with its sign turned, +90 deg at first
+lg lg_positive.txt {frequency t t} 1e3 1e9 [expr {-sqrt(2) * 1.3e6}] 1 {1.3e6}
