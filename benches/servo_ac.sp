@@ -1,6 +1,4 @@
-ikatrim servo_ac: loop gain of both servos by Tian's method at the gate line
-* The blocks are wired as in ikatrim_dac, with a probe between each servo's output and the
-* gates that it drives, so both the input path and the capacitor around the master cross it.
+ikatrim servo_ac: loop gain of both servos by Tian's method at the gate line and the servo node
 .param code=0
 
 vdd vdd 0 {vdd}
@@ -35,7 +33,9 @@ rd7 s7 d7 1k
 rd8 s8 d8 1k
 rd9 s9 d9 1k
 
-* the blocks of ikatrim_dac
+* The blocks wired as in ikatrim_dac, except that each servo's output reaches the master's
+* gate line (gam, gbm) and each master's cascode drain (nam, nbm) reaches its servo node
+* through a probe below. Rewire here when a block's ports change.
 xdec d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13
@@ -47,7 +47,7 @@ xcore na nb da db dc iref vcn
 xbias iref vcn vcp vba vbp vdd 0 ikatrim_bias
 xsa na vref ga vba vbp vdd 0 ikatrim_servo
 xsb nb vref gb vba vbp vdd 0 ikatrim_servo
-xmir gam gbm vcp da db dc na nb pin vdd ikatrim_mirror
+xmir gam gbm vcp da db dc nam nbm pin vdd ikatrim_mirror
 cwna na 0 150f
 cwnb nb 0 150f
 cwga gam 0 100f
@@ -62,11 +62,17 @@ cwdb db 0 30f
 cwdc dc 0 30f
 cwout pin 0 50f
 
-* Tian probes: series source towards the gates, current injected on the gate side
-vpa gam ga dc 0 ac 0
-ipa 0 gam dc 0 ac 0
-vpb gbm gb dc 0 ac 0
-ipb 0 gbm dc 0 ac 0
+* Tian probes, one at the gate line and one at the servo node of each loop. The series
+* source points to the servo side and the current goes in on the mirror side. Every
+* probe rests at 0 V and 0 A, and the loop below drives one at a time.
+vpga gam ga dc 0 ac 0
+ipga 0 gam dc 0 ac 0
+vpgb gbm gb dc 0 ac 0
+ipgb 0 gbm dc 0 ac 0
+vpna nam na dc 0 ac 0
+ipna 0 nam dc 0 ac 0
+vpnb nbm nb dc 0 ac 0
+ipnb 0 nbm dc 0 ac 0
 
 .control
 set num_threads=1
@@ -75,18 +81,18 @@ set wr_vecnames
 foreach c 0 512 1023
   alterparam code=$c
   reset
-  foreach loop a b
-    alter @vp{$loop}[acmag]=1
+  foreach probe ga gb na nb
+    alter @vp{$probe}[acmag]=1
     ac dec 20 1k 1g
-    let v1 = v(g{$loop}m)
-    let i1 = i(vp{$loop})
+    let v1 = v({$probe}m)
+    let i1 = i(vp{$probe})
     set first = $curplot
-    alter @vp{$loop}[acmag]=0
-    alter @ip{$loop}[acmag]=1
+    alter @vp{$probe}[acmag]=0
+    alter @ip{$probe}[acmag]=1
     ac dec 20 1k 1g
-    let t = -1/(1 - 1/(2*({$first}.i1*v(g{$loop}m) - {$first}.v1*i(vp{$loop})) + {$first}.v1 + i(vp{$loop})))
-    wrdata loop_{$loop}{$c}.dat t
-    alter @ip{$loop}[acmag]=0
+    let t = -1/(1 - 1/(2*({$first}.i1*v({$probe}m) - {$first}.v1*i(vp{$probe})) + {$first}.v1 + i(vp{$probe})))
+    wrdata loop_{$probe}{$c}.dat t
+    alter @ip{$probe}[acmag]=0
   end
 end
 .endc
