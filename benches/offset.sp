@@ -34,7 +34,7 @@ rd9 s9 d9 1k
 
 xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
 
-* KLU with no direct Newton attempt, as in the linearity sweep
+* each operating point needs gmin stepping, as in the linearity sweep
 .option klu noopiter
 .control
 set num_threads=1
