@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode test top signoff check clean
+.PHONY: all decode test top signoff crossings check clean
 
 all: decode
 
@@ -16,6 +16,16 @@ test: decode
 # the whole circuit at tt, pin current at each loaded code
 top: decode
 	signoff sim signoff/ikatrim.toml top --corner tt --samples 0
+
+# each block's shortest bench once at every crossing of the ranges, nominal sample, two cores;
+# the table goes to build/crossings/figures.md and figures.csv
+CROSSINGS_CONFIG := signoff/crossings/ikatrim_crossings.toml
+CROSSING_BENCHES := top servo_ac settle startup compliance offset
+CROSSING_CORNERS :=
+
+crossings: decode
+	tclsh scripts/crossings.tcl $(CROSSINGS_CONFIG) build/crossings -j 2 \
+		$(if $(CROSSING_CORNERS),--corners $(CROSSING_CORNERS)) $(CROSSING_BENCHES)
 
 signoff: decode
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done

@@ -1,0 +1,2 @@
+include = "signoff/ikatrim.toml"
+name = "sample"

@@ -1,0 +1,44 @@
+# Tests of scripts/crossings.tcl, inputs in tests/cases/crossings
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases crossings]
+source [file join $root scripts crossings.tcl]
+
+set npass 0; set nfail 0
+proc pass {name} { incr ::npass; puts "PASS $name" }
+proc miss {name why} { incr ::nfail; puts "FAIL $name: $why" }
+proc check {name got want} {
+    if {$got eq $want} { pass $name } else { miss $name "got '$got', expected '$want'" }
+}
+proc refused {name pattern body} {
+    if {[catch {uplevel 1 $body} msg] && [string match -nocase *$pattern* $msg]} {
+        pass $name
+    } else {
+        miss $name "expected an error with '$pattern', got '$msg'"
+    }
+}
+
+# figures of one run, both logs, junk and a garbled number left out
+set figures [crossings::figures [list [file join $cases run.log] [file join $cases post.log]]]
+check figures_names [dict keys $figures] {ihigh ilow fs_ua fs_change_lsb offset_31_mv settle_us settle_worst_us}
+check figures_meas_value [dict get $figures ihigh] 1.023451e-04
+check figures_negative [dict get $figures offset_31_mv] -2.5e-01
+check figures_post [dict get $figures settle_worst_us] 2.5166
+check figures_missing_log [dict size [crossings::figures [list [file join $cases no_such.log]]]] 0
+
+# corners of the configuration itself, in order
+check corners_order [crossings::corners [file join $cases corners.toml]] {ff_hot_low_supply sf_cold}
+refused corners_none "no ??corner?? with a name" { crossings::corners [file join $cases no_corners.toml] }
+refused corners_missing_file "cannot open" { crossings::corners [file join $cases no_such.toml] }
+
+# the runner's own checks, which fail before anything runs
+refused main_unknown_corner "is not a corner" {
+    crossings::main [list --corners tt [file join $cases corners.toml] /tmp/crossings_test offset]
+}
+refused main_too_many_cores "one or two cores" {
+    crossings::main [list -j 4 [file join $cases corners.toml] /tmp/crossings_test offset]
+}
+refused main_no_bench "usage" { crossings::main [list [file join $cases corners.toml] /tmp/crossings_test] }
+
+puts "crossings: $npass passed, $nfail failed"
+exit [expr {$nfail ? 1 : 0}]
