@@ -35,9 +35,8 @@ rd9 s9 d9 1k
 
 xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
 
-* itl2 = 10 halves the run time: every code falls back to gmin stepping, and the
-* results agree with the default to 1e-14 A
-.option itl2=10
+* every code needs gmin stepping, and KLU without the direct Newton attempt gets the same currents in half the time or less
+.option klu noopiter itl2=10
 .control
 set num_threads=1
 set wr_singlescale
