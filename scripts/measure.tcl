@@ -294,7 +294,11 @@ proc measure::tian_table {tab v1 i1 v2 i2} {
 # Loop-gain figures from frequency f and T as {re im} pairs. Returns dict
 # pm_deg ugf_hz dc_gain_db. Phase unwrapped from the lowest frequency;
 # crossover and phase interpolated linearly in log10(f).
-proc measure::loopgain {f T} {
+# open_rhp: right-half-plane poles of the open loop at this break (0 or 1). With one,
+# the loop starts near +90 degrees, which is taken as -270, and the Nyquist criterion
+# needs the phase to rise through -180 once, net, while |T| is above 1.
+proc measure::loopgain {f T {open_rhp 0}} {
+    if {$open_rhp ni {0 1}} { fail "open-loop right-half-plane poles must be 0 or 1, not '$open_rhp'" }
     set n [llength $f]
     if {$n < 2} { fail "fewer than two frequency points" }
     set pi [expr {acos(-1)}]
@@ -324,12 +328,27 @@ proc measure::loopgain {f T} {
     # A negative feedback loop starts between 0 (type 0) and -180 degrees (type 2).
     # Anything else would unwrap into a margin that means nothing, such as 400 degrees.
     set start [lindex $P 0]
-    if {$start > 45 || $start < -225} {
+    if {$open_rhp} {
+        if {$start < 45 || $start > 135} {
+            fail "phase [format %.1f $start] deg at the first frequency [lindex $f 0] Hz: not the +90 deg start of a loop with one open-loop right-half-plane pole"
+        }
+        set shifted {}
+        foreach p $P { lappend shifted [expr {$p - 360}] }
+        set P $shifted
+    } elseif {$start > 45 || $start < -225} {
         fail "phase [format %.1f $start] deg at the first frequency [lindex $f 0] Hz: not a negative feedback loop"
     }
+    set turns 0
     for {set i 0} {$i < $n - 1} {incr i} {
         set j [expr {$i + 1}]
+        if {[lindex $M $i] > 1 && [lindex $M $j] > 1} {
+            if {[lindex $P $i] < -180 && [lindex $P $j] >= -180} { incr turns }
+            if {[lindex $P $i] >= -180 && [lindex $P $j] < -180} { incr turns -1 }
+        }
         if {[lindex $M $i] > 1 && [lindex $M $j] <= 1} {
+            if {$open_rhp && $turns != $open_rhp} {
+                fail "the phase crosses -180 deg upwards $turns times, net, while |T| > 1, where a loop with $open_rhp open-loop right-half-plane pole needs $open_rhp: unstable"
+            }
             set x0 [expr {log10([lindex $f $i])}]; set x1 [expr {log10([lindex $f $j])}]
             set y0 [expr {log10([lindex $M $i])}]; set y1 [expr {log10([lindex $M $j])}]
             set r [expr {$y0 / ($y0 - $y1)}]

@@ -181,6 +181,13 @@ ok lg_tian_raw_ngspice loopgain {--tian v(x1),i(vp1),v(x2),i(vp2) tian_raw.txt} 
 bad lg_no_crossover loopgain {lg_nocross.txt} "no crossover in range"
 bad lg_below_one_first loopgain {lg_low.txt} "not above 1 at the first frequency"
 bad lg_positive_feedback loopgain {lg_positive.txt} "not a negative feedback loop"
+ok lg_open_rhp loopgain {--open-rhp 1 lg_rhp.txt} {pm_deg 52.99 0.5 ugf_hz 9.10e5 1e4 pm_min_deg 52.99 0.5}
+ok lg_open_rhp_labelled loopgain {--label gate lg_pole.txt --label node --open-rhp 1 lg_rhp.txt} {gate_pm_deg 45 0.5 node_pm_deg 52.99 0.5 pm_min_deg 45 0.5}
+bad lg_open_rhp_unflagged loopgain {lg_rhp.txt} "not a negative feedback loop"
+bad lg_open_rhp_positive loopgain {--open-rhp 1 lg_positive.txt} "needs 1: unstable"
+bad lg_open_rhp_normal_loop loopgain {--open-rhp 1 lg_int.txt} "not the +90 deg start"
+bad lg_open_rhp_count loopgain {--open-rhp 2 lg_rhp.txt} "must be 0 or 1"
+bad lg_open_rhp_dangling loopgain {lg_int.txt --open-rhp 1} "not followed by a FILE"
 bad lg_nonmonotonic_freq loopgain {lg_nonmono.txt} "frequency not increasing"
 bad lg_missing_vec loopgain {--vec lg lg_int.txt} "no complex column 'lg'"
 bad lg_missing_file_in_list loopgain [list lg_int.txt [c no_such_file.txt]] "no such file"

@@ -138,3 +138,21 @@ lg lg_nocross.txt {frequency t t} 1 5e3 10 0 {1e3}
 lg lg_low.txt {frequency t t} 1 1e6 0.5 0 {1e3}
 # T = -fu/(j f (1 + j f/fp)): the loop gain of lg_pole with its sign turned, +90 deg at first
 lg lg_positive.txt {frequency t t} 1e3 1e9 [expr {-sqrt(2) * 1.3e6}] 1 {1.3e6}
+# T = (fu/(j f)) (1 + j f/fz)/(j f/fc - 1)/(1 + j f/fp), fu = 1 MHz, fz = fc = 100 kHz,
+# fp = 2 MHz: one open-loop pole in the right half plane, +90 deg at first, rising
+# through -180 deg at 100 kHz with |T| near 10; crossover 0.910 MHz, pm 52.99
+proc cmul {a b} { list [expr {[lindex $a 0] * [lindex $b 0] - [lindex $a 1] * [lindex $b 1]}] [expr {[lindex $a 0] * [lindex $b 1] + [lindex $a 1] * [lindex $b 0]}] }
+proc cdiv {a b} {
+    set m [expr {[lindex $b 0] ** 2 + [lindex $b 1] ** 2}]
+    list [expr {([lindex $a 0] * [lindex $b 0] + [lindex $a 1] * [lindex $b 1]) / $m}] [expr {([lindex $a 1] * [lindex $b 0] - [lindex $a 0] * [lindex $b 1]) / $m}]
+}
+set rows {}
+for {set e 60} {$e <= 180} {incr e} {
+    set f [expr {10 ** ($e / 20.0)}]
+    set z [cdiv [list 1e6 0.0] [list 0.0 $f]]
+    set z [cmul $z [list 1.0 [expr {$f / 1e5}]]]
+    set z [cdiv $z [list -1.0 [expr {$f / 1e5}]]]
+    set z [cdiv $z [list 1.0 [expr {$f / 2e6}]]]
+    lappend rows [list $f {*}$z]
+}
+put lg_rhp.txt {frequency t t} $rows
