@@ -35,8 +35,8 @@ rd9 s9 d9 1k
 
 xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
 
-* every code needs gmin stepping, and KLU without the direct Newton attempt gets the same currents in half the time or less
-.option klu noopiter itl2=10
+* KLU without the direct Newton attempt; itl2=10 on top of it sent some codes into a transient operating point
+.option klu noopiter
 .control
 set num_threads=1
 set wr_singlescale
