@@ -30,10 +30,13 @@ xa2 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58
 xa3 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa4 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VCP: an lvt diode at the cascodes' full-scale density, its source 0.3 V below VDD,
-* so the masters keep 0.3 V at code 1023
-xrp VDD PS VSS sky130_fd_pr__res_high_po w=2.85 l=409
-xcp VCP VCP PS VDD sky130_fd_pr__pfet_01v8_lvt w=37.5 l=3 nf=2 ad=5.44 as=10.9 pd=40.1 ps=80.2
+* VCP: an lvt diode at the cascodes' full-scale density, its source held by a divider
+* near 0.35 V below VDD at 1.62 V. The drop is a ratio of two resistors plus 0.08 V of
+* replica current, so it hardly moves with the resistor corner. A drop set by the replica
+* current alone fell to 0.27 V with low resistors and put the copy at the edge of saturation
+xrp VDD PS VSS sky130_fd_pr__res_high_po w=2.85 l=131
+xrq PS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=658
+xcp VCP VCP PS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=3.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
 xsc VCP VCN SC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhc SC IREF SR VSS sky130_fd_pr__nfet_01v8 w=32 l=10 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 xhr SR VSS VSS sky130_fd_pr__res_high_po w=2.85 l=272.5
