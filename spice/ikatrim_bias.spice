@@ -10,7 +10,11 @@ xq1 RS1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=272.5
 xq2 RS2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=272.5
 
 * PMOS mirror fed by one half cell. It has no cascode on VCN, because VCN comes from this
-* mirror and a cascode there would hold the whole bias off at power-up
+* mirror and a cascode there would hold the whole bias off at power-up.
+* With slow PMOS at -20 C and 1.62 V, PB sits only 0.1 V above SQ and xhp is in triode, so
+* PB carries about 2 % less than the replica half cell. We leave it, because xp0 must keep
+* its density for the servo's VBP mirror, and 2 % moves VCN by about 10 mV and the
+* amplifier currents by 2 %
 xhp PB IREF SQ VSS sky130_fd_pr__nfet_01v8 w=32 l=10 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 xhq SQ VSS VSS sky130_fd_pr__res_high_po w=2.85 l=272.5
 xp0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
