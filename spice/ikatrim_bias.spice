@@ -37,7 +37,8 @@ xa4 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58
 * VCP: an lvt diode at the cascodes' full-scale density, its source held by a divider
 * near 0.35 V below VDD at 1.62 V. The drop is a ratio of two resistors plus 0.08 V of
 * replica current, so it hardly moves with the resistor corner. A drop set by the replica
-* current alone fell to 0.27 V with low resistors and put the copy at the edge of saturation
+* current alone fell to 0.27 V with low resistors and put the copy at the edge of saturation.
+* The divider draws about 17 uA
 xrp VDD PS VSS sky130_fd_pr__res_high_po w=2.85 l=131
 xrq PS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=658
 xcp VCP VCP PS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=3.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2

@@ -2,8 +2,8 @@
 
 .subckt ikatrim_mirror GA GB VCP DA DB DC NA NB IOUT VDD
 * master A, copy and master B share one geometry. 790 um2 holds the copy to master sigma
-* near 0.3 mV. W/L 316 keeps 129 uA within 0.13 V of saturation at ff_hot, so the copy
-* keeps its output resistance with 0.35 V across it
+* near 0.3 mV, and W/L 316 puts vdsat near 0.13 V at 129 uA and 105 C, well below the
+* 0.34 V that the copy gets at 1.62 V
 xma DA GA VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=505 ps=568
 xmc DC GA VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=505 ps=568
 xmb DB GB VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=505 ps=568
