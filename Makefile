@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode test top signoff check clean
+.PHONY: all decode layout test top signoff check clean
 
 all: decode
 
@@ -10,6 +10,11 @@ decode: build/decode/ikatrim_decode.spice
 build/decode/ikatrim_decode.spice: rtl/ikatrim_decode.sv scripts/synth_decode.tcl scripts/spice_from_json.tcl
 	TMPDIR=/tmp yosys -q -c scripts/synth_decode.tcl
 
+layout: build/layout/ikatrim_core.gds
+
+build/layout/ikatrim_core.gds: layout/ikatrim_core.tcl
+	echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ikatrim_core.tcl
+
 test: decode
 	tclsh tests/run.tcl
 
@@ -17,7 +22,7 @@ test: decode
 top: decode
 	signoff sim signoff/ikatrim.toml top --corner tt --samples 0
 
-signoff: decode
+signoff: decode layout
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 check:

@@ -113,11 +113,4 @@ xkc DC VBN VCN VSS ikatrim_keepalive
 xba NA VBN VCN VSS ikatrim_bleed
 xbb NB VBN VCN VSS ikatrim_bleed
 
-* estimated wire loads, dropped once the core is drawn
-cw5 L5 VSS 20f
-cw4 L4 VSS 15f
-cw3 L3 VSS 15f
-cw2 L2 VSS 15f
-cw1 L1 VSS 15f
-cw0 L0 VSS 15f
 .ends ikatrim_core
