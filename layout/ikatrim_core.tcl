@@ -159,16 +159,19 @@ for {set row 0} {$row <= 3} {incr row} {
     lappend vbn_rows $y
 }
 
-# unit resistors: one 30-column array, dummies at both ends
-set res_x 112.5
+# unit resistors: 30 columns, each in its own ring, dummies at both ends
+set res_x 133.8
 set res_y 137.25
-set res_dx 3.33
+set res_dx 4.8
 set res_pad 137.2475
 set res_order {dummy kc kb ka kc kb ka u6 u5 u4 u3 u2 u1 u0 mid root u0 u1 u2 u3 u4 u5 u6 ka kb kc ka kb kc dummy}
-place [device sky130_fd_pr__res_high_po_2p85 w 2.85 l 272.5 nx 30 guard 1] res_half $res_x $res_y
+set unit_res [device sky130_fd_pr__res_high_po_2p85 w 2.85 l 272.5 guard 1]
+for {set j 0} {$j < 30} {incr j} {
+    place $unit_res res_$j [expr {$res_x + ($j - 14.5) * $res_dx}] $res_y
+}
 
 # bleed resistors, dummies at both ends
-set bleed_x 170
+set bleed_x 211
 set bleed_y 76.0
 set bleed_pad 75.9975
 place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 150 nx 4 guard 1] res_bleed $bleed_x $bleed_y
