@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode layout test top signoff check clean
+.PHONY: all decode layout layout-png test top signoff check clean
 
 all: decode
 
@@ -14,6 +14,10 @@ layout: build/layout/ikatrim_core.gds
 
 build/layout/ikatrim_core.gds: layout/ikatrim_core.tcl
 	echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ikatrim_core.tcl
+
+# picture for the documents, committed as doc/ikatrim_core_layout.png
+layout-png: build/layout/ikatrim_core.gds
+	klayout -zz -rd gds=build/layout/ikatrim_core.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/ikatrim_core_layout.png -r layout/plot.py
 
 test: decode
 	tclsh tests/run.tcl

@@ -1,0 +1,12 @@
+# PNG of the drawn core for the documents; run through klayout -zz, see `make layout-png`
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 900, 1400)

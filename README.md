@@ -31,7 +31,7 @@ Master B returns the complementary current to the supply.
 
 | block | file | contents |
 |---|---|---|
-| ikatrim_core | spice/ikatrim_core.spice | 6.4 uA half cells (nfet_01v8 W 32 L 10 over 31.25 kohm of res_high_po), seven 12.8 uA units, the middle branch, the ladder root and R-2R ladder (R = 46.9 kohm), the always-on termination switch, 14 steering pairs, keep-alive sinks and bleeds |
+| ikatrim_core | spice/ikatrim_core.spice | 6.4 uA half cells (nfet_01v8 W 32 L 10 over 31.25 kohm of res_high_po), seven 12.8 uA units, the middle branch, the ladder root and R-2R ladder (R = 46.9 kohm), the always-on termination switch, 14 steering pairs, keep-alive sinks and bleeds; drawn by layout/ikatrim_core.tcl (doc/layout.rst) |
 | ikatrim_servo | spice/ikatrim_servo.spice | NMOS pair with cascodes and an lvt load mirror, a lead-lag network on the first stage output, a follower and a 1 Mohm resistor with a slew bypass to the gate line |
 | ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 360 L 2.2), lvt cascodes (W 600 L 3), and the capacitor from each servo node to its gate line |
 | ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP 0.3 V below VDD through an lvt replica of the cascodes, and the amplifier bias VBA |
@@ -89,6 +89,7 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make top` | builds the decoder and runs the whole circuit at tt; prints the pin current at each loaded code (i0 to i1023, in A) and the supply current |
+| `make layout` | draws ikatrim_core in Magic from the kit's device generators and writes build/layout/ikatrim_core.gds |
 | `make check` | what CI runs: installs what is missing, builds everything, runs `tclsh tests/run.tcl` and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `tclsh tests/run.tcl` alone runs the project's own tests (the decoder's benches and the
