@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode test top signoff crossings check clean
+.PHONY: all decode layout layout-png test top signoff crossings check clean
 
 all: decode
 
@@ -9,6 +9,15 @@ decode: build/decode/ikatrim_decode.spice
 
 build/decode/ikatrim_decode.spice: rtl/ikatrim_decode.sv scripts/synth_decode.tcl scripts/spice_from_json.tcl
 	TMPDIR=/tmp yosys -q -c scripts/synth_decode.tcl
+
+layout: build/layout/ikatrim_core.gds
+
+build/layout/ikatrim_core.gds: layout/ikatrim_core.tcl
+	echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ikatrim_core.tcl
+
+# picture for the documents, committed as doc/ikatrim_core_layout.png
+layout-png: build/layout/ikatrim_core.gds
+	klayout -zz -rd gds=build/layout/ikatrim_core.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/ikatrim_core_layout.png -r layout/plot.py
 
 test: decode
 	tclsh tests/run.tcl
@@ -23,11 +32,11 @@ CROSSINGS_CONFIG := signoff/crossings/ikatrim_crossings.toml
 CROSSING_BENCHES := top servo_ac settle startup compliance offset
 CROSSING_CORNERS :=
 
-crossings: decode
+crossings: decode layout
 	tclsh scripts/crossings.tcl $(CROSSINGS_CONFIG) build/crossings -j 2 \
 		$(if $(CROSSING_CORNERS),--corners $(CROSSING_CORNERS)) $(CROSSING_BENCHES)
 
-signoff: decode
+signoff: decode layout
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 check:
