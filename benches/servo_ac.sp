@@ -44,10 +44,12 @@ xcore na nb da db dc iref vcn
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13
 + 0 ikatrim_core
-xbias iref vcn vcp vba vbp vdd 0 ikatrim_bias
-xsa na vref ga vba vbp vdd 0 ikatrim_servo
-xsb nb vref gb vba vbp vdd 0 ikatrim_servo
-xmir gam gbm vcp da db dc nam nbm pin vdd ikatrim_mirror
+xbias iref vcn vcp vba vbp vbs vbc vdd 0 ikatrim_bias
+xsa na vref ga vba vbs vbc vdd 0 ikatrim_servo
+xsb nb nf gb vba vbs vbc vdd 0 ikatrim_servo
+xrf na nf 0 sky130_fd_pr__res_high_po w=1.41 l=202.7
+xcf nf 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xmir gam gbm vcp da db dc nam nbm na nb pin vdd ikatrim_mirror
 cwna na 0 150f
 cwnb nb 0 150f
 cwga gam 0 100f

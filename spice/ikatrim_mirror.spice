@@ -1,6 +1,6 @@
-* ikatrim_mirror: servo masters, the pin copy and their cascodes
+* ikatrim_mirror: servo masters, the pin copy, their cascodes and the Miller capacitors
 
-.subckt ikatrim_mirror GA GB VCP DA DB DC NA NB IOUT VDD
+.subckt ikatrim_mirror GA GB VCP DA DB DC NA NB MA MB IOUT VDD
 * master A, copy and master B share one geometry. 790 um2 holds the copy to master sigma
 * near 0.3 mV, and W/L 316 puts vdsat near 0.13 V at 129 uA and 105 C, well below the
 * 0.34 V that the copy gets at 1.62 V
@@ -8,15 +8,43 @@ xma DA GA VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=
 xmc DC GA VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=505 ps=568
 xmb DB GB VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=505 ps=568
 
-* cascodes on VCP. L = 3.25 and W/L 197 give the copy stack its gain with 0.27 V across the
-* cascode at 1.0 V on the pin. A larger cascode adds to the drain node's capacitance,
-* which sets a pole of loop A at code 0, where the cascode carries only the bleed
-xca NA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=3.25 nf=32 ad=92.8 as=98.6 pd=649 ps=690
+* copy cascode on VCP. L = 3.25 and W/L 197 give the copy stack its gain with 0.27 V
+* across the cascode at 1.0 V on the pin
 xcc IOUT VCP DC VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=3.25 nf=32 ad=92.8 as=98.6 pd=649 ps=690
-xcb NB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=3.25 nf=32 ad=92.8 as=98.6 pd=649 ps=690
 
-* inner Miller capacitors around the masters; the gate line then looks like 1/gm of its master
-* above a few hundred kHz, so its 9 pF stops being an integrator inside the loop
-xfa NA GA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xfb NB GB sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* Master cascodes at the copy's W/L but short. Their drains are the servo nodes, which the
+* loop holds, so they need no output resistance. At code 0 loop A's cascode carries only the
+* bleed, and the copy's size would put the drain pole near 3 MHz, inside the Miller loop
+xca NA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xcb NB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* Miller capacitors, 23 pF from each servo node (MA, MB) to its gate line. With the
+* servo's 90 uS the loop crosses near 0.7 MHz, where the master's lowest current still
+* keeps the second pole 2.5 times higher
+xfa1 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfa2 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfa3 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfa4 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfa5 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfa6 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfa7 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfb1 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfb2 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfb3 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfb4 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfb5 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfb6 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xfb7 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* 1.2 kohm in series pulls the right-half-plane zero of the master at its lowest current
+* into the left half. More would lift the gate-line view but put a pole with the gate
+* line's capacitance into the local loop that the servo-node view sees
+xza ZA GA VDD sky130_fd_pr__res_high_po w=1.41 l=4
+xzb ZB GB VDD sky130_fd_pr__res_high_po w=1.41 l=4
+
+* Gate line B carries no copy; 8 pF to VDD keeps its local loop as slow as A's
+xgb1 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xgb2 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xgb3 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xgb4 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 .ends ikatrim_mirror
