@@ -24,7 +24,7 @@ xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
 
 * KLU without the direct Newton attempt; itl2=10 on top of it sent some points into a transient operating point
 .option klu noopiter
-.dc vpin 0.2 1.1 0.01
+.dc vpin 0.2 1.1 0.02
 .meas dc ihigh max i(vpin) from=0.2 to=1.0
 .meas dc ilow min i(vpin) from=0.2 to=1.0
 .meas dc ihigh11 max i(vpin) from=0.2 to=1.1

@@ -1,12 +1,143 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was brought up, with its cause and the fix.
-The runs named are scratch runs of one bench at tt on the schematic, unless the entry says
-otherwise.
+These notes explain the servo loop as it is built now and keep every failure met on the
+way, with its cause and fix. Unless an entry says otherwise, its runs are scratch runs of one
+bench at one corner, nominal sample, on the schematic, with the kit's models loaded exactly as
+``signoff sim`` loads them.
+
+Servo loop
+----------
+
+Each servo node (NA, NB) is held at its reference by a two-stage Miller op-amp in the sense
+of the specification. The first stage is ikatrim_servo: an nfet pair with a folded cascode
+output that drives the master's gate line as a current, plus or minus 6.4 uA. The second stage
+is the master PMOS of ikatrim_mirror with its cascode, and its load is the current-steering
+array. The Miller capacitor is the 23 pF from the servo node to the gate line (``xfa``,
+``xfb``), with 1.2 kohm in series. The op-amp's output is the servo node itself, fed back to
+the non-inverting input, because the master inverts. The copy shares master A's gate line.
+
+Around crossover the loop is type 1. The master and its Miller capacitor form the one
+integrator, so the gain is Gm / (2 pi f CF) with the first stage's Gm of about 90 uS, and the
+crossover sits near 0.7 MHz whatever the master's current. The second pole is the master's
+gm over the gate line and node capacitance. It is lowest at the master's lowest current
+(keep-alive plus bleed, 26 uA), where it still sits about 2.5 times above the crossover. The
+first stage has no slow internal node: its fold nodes sit near 100 MHz and its nfet mirror
+near 3 MHz with a zero an octave above. Nothing inside the loop is a resistor above 200 kohm.
+
+The gate line gets 6.4 uA either way whatever its level, from about 0.3 V up to 0.5 V below
+VDD, so a step never waits on a slewing resistor. On the 256 to 768 step NA dips by about
+65 mV and the gate line moves in one stroke (figure below).
+
+Servo B does not compare NB with VREF. Its inverting input is NA through 47 kohm and 2 pF
+(``xrf``, ``xcf`` in ikatrim_dac), so only servo B's offset reaches the ladder. The low-pass
+keeps NA's disturbance out of servo B above its crossover, which bought 5 degrees on loop B.
+A slower one costs settling, because NB then lags NA after a step and the ladder carries the
+difference to the pin (see the failure entries).
+
+.. image:: plots/settle_287_799_ff_hot.png
+   :width: 70%
+
+The worst of the four settle steps, 287 to 799 at ff_hot (nominal sample, ``make plots``).
+NA dips and recovers within a microsecond. NB first follows the code's share and then NF, and
+the small overshoot of the pin current is NB's excursion seen through the ladder.
+
+Two loop views
+--------------
+
+servo_ac breaks each loop by Tian's method at two places. The gate-line view sits between the
+first stage's output and the master and copy gates. The node view sits between the master's
+cascode drain and the servo node, where the Miller capacitor ends, so the master's local loop
+through that capacitor crosses it. The node view's open loop still holds the first stage's
+own loop through the Miller capacitor (node, first stage, gate line, capacitor, node), which
+is positive feedback and gives that open loop one pole in the right half plane. Its loop gain
+therefore starts at +90 degrees (taken as -270) and must rise through -180 degrees once, net,
+while above unity, before its crossover. ``loopgain.tcl --open-rhp 1`` checks that count and
+gives the phase margin at the crossover as usual. pm_min_deg is the worst of both views, both
+loops and codes 0, 512 and 1023.
+
+The two views pull the design in opposite ways. The gate-line view is weakest at the master's
+lowest current, where the second pole is lowest. The node view crosses between 3 and 20 MHz,
+where the drain pole of the master's cascode and the pole of the series resistor with the gate
+line's capacitance sit. These runs led to the sizes used (scratch servo_ac, nominal sample,
+worst of both loops and the three codes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change, cumulative
+     - gate view, ss_cold / ff_hot (deg)
+     - node view, ss_cold / ff_hot (deg)
+   * - folded first stage, 13 pF, 2.2 kohm, 4 pF on gate line B, master cascodes as the
+       copy's (W 600 L 3)
+     - 57 / 51
+     - 32 / 25
+   * - master cascodes W 200 L 1
+     - 57 / 52
+     - 50 / 56
+   * - two bleeds, 1.2 kohm, 19 pF
+     - 62 / 60
+     - 63 / 68
+   * - masters W 500 L 1.58, copy cascode W 640 L 3.25 (compliance), 2 pF on NF
+     - 67 / 63
+     - 60 / 65
+   * - master cascodes W 100 L 0.5
+     - 67 / 63
+     - 62 / 70
+   * - 8 pF on gate line B, 23 pF
+     - 68 / 64
+     - 63 / 72
+
+The master cascodes no longer share the copy cascode's geometry. They keep its W/L, so their
+gate drive is close, and the copy's drain still tracks the master's within the difference of
+the two thresholds. That difference acts on the copy's output conductance as a gain error, not
+as a bend.
+
+NA - NB offset
+--------------
+
+Servo B's offset is what reaches the ladder. Every device of its first stage counts, each
+referred to the input through its transconductance against the pair's, and the first stage
+runs at 3.2 uA a side with the fold sources at 6.4 uA and Gm near 90 uS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - size
+     - sigma referred to the input (mV)
+   * - input pair, nfet_01v8
+     - W 200 L 5, 1000 um2 each
+     - 0.150
+   * - fold sources, pfet_01v8_lvt, 0.3 V of degeneration
+     - W 40 L 15, 600 um2 each
+     - 0.130
+   * - their resistors, res_high_po
+     - W 2.85 L 410
+     - 0.052
+   * - nfet mirror, 0.15 V of degeneration
+     - W 8 L 8
+     - 0.107
+   * - its resistors
+     - W 1.41 L 202.7
+     - 0.046
+   * - in all, root sum of squares
+     -
+     - 0.236
+
+That is 0.94 mV at 4 sigma against the specification's 1.5 mV. The fold cascodes and the tail
+add nothing to first order. A scratch run of the offset bench over 30 seeds at tt gave a sigma
+of 0.27 mV at code 31 and a mean of 0.15 mV. The mean is systematic: servo B's finite gain
+with its gate line at another level than servo A's.
+
+Failures met
+------------
+
+The entries up to "Settling plateau" belong to the first cut of the servo, which the
+rebuild replaced; they are kept for the record.
 
 Servo load mirror in triode
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first load mirror (pfet_01v8_lvt, W 3 L 20) needed 0.5 V of overdrive at 0.8 uA and
 sat in triode with X1 at 1.41 V. The first stage gain dropped to about 25, so the
@@ -16,7 +147,7 @@ the pair got cascodes, after which NA - NB moved by less than 0.7 mV over the co
 Their bias changed again later, see the ff_hot entry below.
 
 Indirect capacitor into the VREF-side cascode
----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The planned compensation fed the servo node's slope into the source of the VREF-side
 cascode of the first stage. That node's impedance is 1/gm of a cascode that carries the
@@ -26,7 +157,7 @@ of -11 to -2 degrees at codes 0, 512 and 1023. The capacitor was removed. The ze
 from a resistor in series with the capacitor on X1.
 
 Miller capacitor from the servo node straight to X1
----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a follower as second stage the path from X1 to the servo node inverts, so a capacitor
 from the servo node to X1 looked like plain Miller compensation. The servo node is also the
@@ -37,7 +168,7 @@ ikatrim_servo from input to output, had the same fault. It now sits in ikatrim_m
 the gate side of the probe.
 
 Mirror pole in the crossover
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At 0.8 uA a side the load mirror's pole sat near 0.5 MHz and took 40 to 50 degrees at
 crossover, so phase margins were 10 to 20 degrees. The mirror pole depends only on the
@@ -48,7 +179,7 @@ line kept the crossover at 0.45 to 0.75 MHz despite the larger gm, and servo_ac 
 below.
 
 Bias dead at power-up
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 The half cell that feeds the PMOS mirror of the bias had its cascode on VCN, and VCN itself
 comes from that mirror. In the startup bench the bias stayed off, with VCN at 0.12 V and the
@@ -56,7 +187,7 @@ pin current at zero. The cascode was removed from that half cell. The startup be
 reaches 0.5 LSB of final 11 us after VDD passes 90 %.
 
 Copy output resistance
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 With L = 1 cascodes the copy stack gave about 8.5 Mohm at 1.62 V, so the full-scale current
 moved by 0.93 LSB between 0.2 V and 1.0 V on the pin. The copy's drain moved by 10 mV over
@@ -66,7 +197,7 @@ replica diode followed them to L = 3. Their gate capacitance moved no phase marg
 than half a degree.
 
 DC sweep falls back to gmin stepping
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every point of the 1024-code sweep needs gmin stepping, even when the code does not change,
 so one sweep took about 7 minutes. The smallest case that shows it is the bias block with
@@ -76,7 +207,7 @@ attempt to 10 iterations (itl2) halves the run time and changes no current by mo
 1e-14 A over 128 codes.
 
 Servo pair in triode at ff_hot
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pair's cascodes first sat on VCN. At ff_hot VCN drops to 1.0 V while the pair's common
 source sits near 0.5 V, so the pair had almost no drain-source voltage, the first stage gain
@@ -90,7 +221,7 @@ from 20 mV to 3.7 mV with the first two changes. The whole sign-off run with all
 at most 0.20 LSB of DNL and 0.54 LSB of INL at ff_hot.
 
 Phase margin against settling
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the full first stage gain restored the loop crossed near 1.1 MHz and the phase margin at
 code 0 of loop A fell to 38 to 49 degrees. Loop A is worst at code 0 because its cascode then
@@ -120,7 +251,7 @@ step is limited by the resistor for longer. The parasitic poles that cap the cro
 between 2 and 5 MHz: the load mirror, the master drain at low current and the gate line.
 
 Settling plateau
-----------------
+~~~~~~~~~~~~~~~~
 
 The first settling runs read 2.75 us at tt. The waveform showed a plateau after the step:
 for about a microsecond the pin current sat 1.2 to 1.6 uA above final while the servo node
@@ -128,3 +259,112 @@ climbed back from a 160 mV dip. The resistor between the follower and the gate l
 the current into the capacitor around the master to about 1 uA, whatever the first stage
 did. Two diode-connected nfet_01v8_lvt across the resistor now carry the large steps and
 leave small signals alone. settle at tt then gave 1.75 us with the phase margin unchanged.
+
+First stage with lvt mirrors in the signal path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rebuild began as a current-mirror first stage: the nfet pair into degenerated
+pfet_01v8_lvt diodes, mirrored to the gate line and through an nfet mirror. The lvt devices
+need about 900 um2 each to keep their threshold spread out of the offset, and at 3.2 uA
+their mirror pole fell near 0.5 MHz, inside the loop. servo_ac at tt gave 18 to 34 degrees
+at the gate line. The pfet side was folded instead: lvt current sources on resistors feed the
+pair's drains, and short lvt cascodes carry the signal on, so no large pfet is in the signal
+path. The gate-line view went to 56 to 77 degrees in the same run.
+
+The node view starts at +90 degrees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first node-view runs printed phase margins near 400 degrees. The loop gain there starts
+at +90 degrees because its open loop holds the first stage's positive loop through the Miller
+capacitor (see Two loop views), and the unwrapped phase of a normal loop gain became
+meaningless. loopgain.tcl had already been made to refuse a start outside -225 to +45
+degrees. It now takes ``--open-rhp 1`` for these views, treats the start as -270 degrees and
+fails unless the phase rises through -180 degrees once, net, above unity before the
+crossover. A synthetic loop gain with one right-half-plane pole and a known 53 degree margin
+is among its tests.
+
+Master cascode drain pole in the local loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the master cascodes at the copy's size (W 600 L 3 and later W 640 L 3.25) the node view
+read 25 to 45 degrees at ss_cold and ff_hot. At the code that empties a node its cascode
+carries only the bleed, about 19 uS in weak inversion against near 0.8 pF at its source, a
+pole near 4 MHz in a local loop that crosses near 3 MHz. At full scale the same cascode's
+4 pF of gate capacitance made a pole near 40 MHz where that loop crossed 20 MHz. The master
+cascodes were made short at the same W/L (W 100 L 0.5), the bleed was doubled to about
+1.8 uA, and the series resistor of the Miller capacitor came down from 2.2 kohm to 1.2 kohm,
+whose pole with the gate line's capacitance sat in the same range. The table in Two loop
+views has the steps. A larger keep-alive (38.4 uA) helped the gate view by 4 to 5 degrees
+but cost the node view 3 to 7 degrees and was not kept.
+
+Low-pass in front of servo B against settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With NF tied straight to NA, loop B's gate view read 61 to 62 degrees at code 1023 at tt,
+ss_cold and ff_hot. A
+6.4 pF capacitor on NF lifted it to 69 degrees at tt, but NB then lagged NA after every step
+and settling went from 1.05 us to 1.54 us (256 to 768) and 1.79 us (287 to 799) at tt. 2 pF
+keeps most of the margin (63 to 67 degrees at ff_hot and ss_cold) for 1.21 us and 1.38 us at
+tt.
+
+A limited Newton attempt sent points into a transient operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``.option klu noopiter itl2=10`` the linearity sweep of the rebuilt circuit at tt gave a
+DNL of 56 LSB at code 21. At that one code dynamic gmin stepping, true gmin stepping and
+source stepping all failed within ten iterations, and ngspice fell back to a transient
+operating point that had not settled, with NA at 0.993 V. Without ``itl2=10`` the same code
+converges by gmin stepping. The DC-sweep decks now use ``.option klu noopiter`` alone.
+
+Why every DC point needs gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Continuing a DC sweep from a solved point still needs gmin stepping at every point. In a
+scratch bisection, with both servos replaced by fixed gate voltages and the decoder by fixed
+drives, Newton continued without gmin stepping only when either VCN was fixed or the VCP
+replica's lvt diode had its body on its own source. With the loop closed, even through ideal
+amplifiers, it failed again, with the steering switches at a few mV as the second review (S8)
+found. Neither is a fault of the circuit, so the sweeps keep gmin stepping and KLU, and the
+CI time is counted with it.
+
+Copy stack at the edge of saturation at 1.62 V and 105 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VCP replica's drop was set by the replica current through one resistor, so it followed
+the resistor corner: 0.27 V with low resistors. That left the copy 0.10 V above vdsat, and
+code 1023 moved 0.59 to 0.60 LSB over the pin range at ff and fs, 105 C, 1.62 V. Masters
+and copy went to W 500 L 1.58 (the same 790 um2, W/L 316), the copy cascode to W 640 L 3.25,
+and a divider now holds the replica's drop near 0.35 V at 1.62 V whatever the resistor
+corner. Compliance at 1.62 V then read 0.31 LSB at worst over tt, ss_cold and ff_hot with 8
+samples and at the hot crossings, nominal sample. The stretch row, to 1.1 V on the pin,
+still reads 0.68 to 0.79 LSB at the hot corners; passive sizing cannot close it in 0.52 V.
+
+Layout: generated device drawn broken
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``magic::gencell_makecell`` drew a broken nfet (10.8 um wide instead of about 21, no guard
+ring). The script now makes each device with ``magic::gencell`` in the top cell and reuses the
+definition with ``getcell``.
+
+Layout: metal 3 minimum area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first DRC gave 42 met3.6 errors on via stacks, because a bare via2 pad is about
+0.125 um2 against the 0.24 um2 minimum. Every stack through metal 3 now gets a 0.5 um square
+pad.
+
+Layout fault caught by LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted short unit resistor was expected to show in dnl_core, but LVS compares resistor
+lengths and fails it first, with both halves of unit T0 reported. The fault entry is judged on
+LVS.
+
+Core linearity fed through blocks that are not drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first core_linearity bench took VBN and VCN from ikatrim_bias and the switch drives from
+the synthesised decoder. signoff then judged dnl_core as a schematic figure, since those two
+blocks have no layout. The bench now drives the core alone: a replica of one unit and of the
+cascode bias made of kit devices in the bench, and switch drives computed from the code,
+each through 1 kohm.

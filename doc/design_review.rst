@@ -97,7 +97,8 @@ column says so.
      - serious
      - A configuration of kind analog for ikatrim_core, with DRC, LVS and the dnl, inl and
        compliance rows on the whole DAC with the extracted core put back.
-     - not built yet, listed in signoff/pending
+     - signoff/ikatrim_core.toml (DRC, LVS, dnl_core on the extracted core); the core's
+       layout key in signoff/ikatrim.toml
    * - C2
      - Mismatch draws are made per instance in netlist order, so a block bench alone and
        the whole DAC with the same seed describe different samples.
@@ -105,3 +106,86 @@ column says so.
      - Every parameter bench of the model instantiates the complete DAC netlist, in the
        same order and with the same core view, and measures each block in place.
      - not built yet, listed in signoff/pending
+
+Second review
+-------------
+
+The first landed circuit was read as a whole and its waveforms were looked at, the whole
+circuit was run at six crossings of the ranges, and the limits and mode changes were worked
+by hand. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Settling (3.35 us) and start-up (20.8 us) at ss_cold were slew-limited: 0.26 uA
+       reached the capacitor around the master through 1.5 Mohm, and a lead-lag doublet
+       near 1.3 us was left in the loop.
+     - serious
+     - The servo was rebuilt. Its first stage drives the gate line as a current, 6.4 uA
+       either way at any level, and the master with its Miller capacitor is the loop's one
+       integrator, with no doublet below a few MHz (design notes, Servo loop).
+     - settle and startup at every corner with 4 samples, and at the crossings; the worst
+       step is plotted in the design notes
+   * - S2
+     - The settle bench could not see servo B's share: 287 to 799 settled in 2.59 us at tt.
+     - serious
+     - S1's fix. The settle bench steps 256 to 768, 768 to 256, 287 to 799 and 799 to 287
+       in one run and prints the worst.
+     - the row settling_steps (2 us, every corner, 4 samples)
+   * - S3
+     - Compliance missed at ff and fs, 105 C, 1.62 V (0.59 and 0.60 LSB): the VCP replica
+       followed the resistor corner and the copy stack gave about 14 Mohm.
+     - serious
+     - Masters and copy at W/L 316 with the same area, a longer copy cascode, and a divider
+       that holds the VCP replica's drop near 0.35 V at 1.62 V.
+     - the row compliance_low_supply (1.62 V, every corner, 8 samples); compliance at the
+       crossings
+   * - S4
+     - The NA - NB offset was over its budget, 0.8 to 0.9 mV sigma by hand (0.39 mV
+       simulated over 30 seeds).
+     - serious
+     - Servo B takes NA as its reference, so only its offset counts, and its first stage
+       keeps the lvt devices out of the signal path with degenerated sources. The budget with
+       every device is in the design notes.
+     - the offset bench; the row offset_sigma (30 seeds at tt, 0.375 mV)
+   * - S5
+     - A 1.5 Mohm resistor inside the loop was simulated with its capacitance at its ends
+       only.
+     - serious
+     - The rebuilt loop has no resistor above 1.2 kohm in its path; the 47 kohm of servo
+       B's reference is outside both loops.
+     - servo_ac; the servo's netlist
+   * - S6
+     - The servo was one gain stage, a follower and a resistor.
+     - serious
+     - First stage in ikatrim_servo, master as second stage, Miller capacitor from the servo
+       node to the gate line (design notes, Servo loop).
+     - servo_ac; the servo's netlist
+   * - S7
+     - The gate-line probe did not cross the master's local loop through its capacitor.
+     - minor
+     - A second Tian view between each master's cascode drain and its servo node, with the
+       Miller capacitor on the node's side. Its open loop holds one right-half-plane pole,
+       which loopgain.tcl counts (design notes, Two loop views).
+     - servo_ac; pm_min_deg is the worst of both views
+   * - S8
+     - Every point of a DC sweep fell back to gmin stepping.
+     - performance
+     - ``.option klu noopiter`` in the DC-sweep decks. ``itl2=10`` on top of it was tried
+       and removed, because it sent one code of the rebuilt circuit into a transient
+       operating point. gmin stepping remains at every point (design notes).
+     - the README's timing table; CI's own time
+   * - S9
+     - The PB half cell of the bias is in triode at sf and -20 C, so the servo current is
+       about 2 % low.
+     - minor
+     - Left as it is: 2 % moves the first stage's gm and slew by 2 %, and no figure depends
+       on it more closely.
+     - servo_ac, settle and startup at the sf, -20 C, 1.62 V crossing
