@@ -11,14 +11,20 @@ at both ends and the array's drains never follow the pin. The master PMOS of ser
 through a cascode, and a cascoded copy of the same geometry delivers the current to the pin.
 Master B returns the complementary current to the supply.
 
+Each servo is a two-stage Miller op-amp whose output is its own servo node. The first stage,
+ikatrim_servo, drives the master's gate line as a current; the master is the second stage and
+a capacitor from the servo node to the gate line is its Miller capacitor. Servo B takes NA,
+through a low-pass, as its reference, so only servo B's offset reaches the ladder.
+
 ```
  VDD ───┬──────────────┬───────────────┬─────────────── ikatrim_bias (IREF 12.8 uA in)
-      copy ─── GA ─── master A       master B ── GB       VBN VCN VCP VBA
+      copy ─── GA ─── master A       master B ── GB       VBN VCN VCP VBA VBS VBC
         ├─ KA'         ├─ KA           ├─ KA              KA sinks at the PMOS drains
       cascode        cascode         cascode              all cascodes on VCP
-        │              │ CF to GA      │ CF to GB
-      IOUT           NA ─ bleed      NB ─ bleed
-      (load)           │ servo A       │ servo B          NA, NB on the + inputs, VREF on -
+        │              │ CF to GA      │ CF to GB         CF 23 pF (Miller)
+      IOUT           NA ─ bleeds     NB ─ bleeds
+      (load)           │ servo A       │ servo B          NA, NB on the + inputs;
+       │               │  - on VREF    │  - on NA via RC  first stage current into GA, GB
        ┌───────────────┴───────────────┴──────────────────────────┐
        │ 14 pfet_01v8_lvt switch pairs, wells on NA and NB         │
        │ 7 x 128-LSB units | 64-LSB middle | 64-LSB root and R-2R  │
@@ -31,19 +37,19 @@ Master B returns the complementary current to the supply.
 
 | block | file | contents |
 |---|---|---|
-| ikatrim_core | spice/ikatrim_core.spice | 6.4 uA half cells (nfet_01v8 W 32 L 10 over 31.25 kohm of res_high_po), seven 12.8 uA units, the middle branch, the ladder root and R-2R ladder (R = 46.9 kohm), the always-on termination switch, 14 steering pairs, keep-alive sinks and bleeds; drawn by layout/ikatrim_core.tcl (doc/layout.rst) |
-| ikatrim_servo | spice/ikatrim_servo.spice | NMOS pair with cascodes and an lvt load mirror, a lead-lag network on the first stage output, a follower and a 1 Mohm resistor with a slew bypass to the gate line |
-| ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 360 L 2.2), lvt cascodes (W 600 L 3), and the capacitor from each servo node to its gate line |
-| ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP 0.3 V below VDD through an lvt replica of the cascodes, and the amplifier bias VBA |
+| ikatrim_core | spice/ikatrim_core.spice | 6.4 uA half cells (nfet_01v8 W 32 L 10 over 31.25 kohm of res_high_po), seven 12.8 uA units, the middle branch, the ladder root and R-2R ladder (R = 46.9 kohm), the always-on termination switch, 14 steering pairs, keep-alive sinks and two 1.8 uA bleeds on each node; drawn by layout/ikatrim_core.tcl (doc/layout.rst) |
+| ikatrim_servo | spice/ikatrim_servo.spice | first stage of the servo op-amp: nfet pair (W 200 L 5) with a folded cascode output, lvt fold sources on resistors and a degenerated nfet mirror, plus or minus 6.4 uA into the gate line |
+| ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 500 L 1.58), the copy's lvt cascode (W 640 L 3.25), short master cascodes (W 100 L 0.5), the 23 pF Miller capacitors with 1.2 kohm, and 8 pF on gate line B |
+| ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP from an lvt replica of the copy cascode whose source a divider holds near 0.35 V below VDD, VBA for the servo tails, and VBS, VBC for the fold sources and cascodes |
 | ikatrim_decode | rtl/ikatrim_decode.sv | code to 14 complementary switch drives, synthesised to 34 sky130_fd_sc_hd cells by scripts/synth_decode.tcl and written out as SPICE (build/decode/ikatrim_decode.spice) |
-| ikatrim_dac | spice/ikatrim_dac.spice | top level, wires the blocks and carries the estimated wire loads |
+| ikatrim_dac | spice/ikatrim_dac.spice | top level; wires the blocks, servo B's reference low-pass (47 kohm, 2 pF) and the estimated wire loads of the blocks that are not drawn |
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IOUT | output | code x 100 nA plus the bleed (about 1 uA at code 0), into 0.2 V to 1.0 V |
+| IOUT | output | code x 100 nA plus the bleed (about 1.8 uA at code 0), into 0.2 V to 1.0 V |
 | IREF | input | 12.8 uA into the IP; the LSB is IREF/128 |
 | VREF | input | servo set point, 1.0 V, draws no DC current |
 | D[9:0] | input | code, 1.8 V CMOS |
