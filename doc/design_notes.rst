@@ -368,3 +368,25 @@ the synthesised decoder. signoff then judged dnl_core as a schematic figure, sin
 blocks have no layout. The bench now drives the core alone: a replica of one unit and of the
 cascode bias made of kit devices in the bench, and switch drives computed from the code,
 each through 1 kohm.
+
+Gain error from the short master cascodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the master cascodes shorter than the copy's, master and copy no longer see the same
+drain voltage, and the copy's current at full scale fell 0.24 % short at tt (top bench), from
+0.003 % with matched cascodes. Narrower master cascodes raise their gate drive and push the
+masters toward triode: W 60 gave 0.79 % at tt and W 40 gave 17 % at ff_hot. Wider ones were
+worse too: W 150 gave 0.37 % and W 200 0.44 % at tt. W 100 was kept (0.20 to 0.24 %
+at tt, ss_cold and ff_hot). The worst sample at ss_cold reads 1.19 % and the crossing at ss,
+-20 C, 1.98 V reads 1.46 %, against the 2 % of the function row.
+
+DC sweeps too slow for CI
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean-clone CI run with the whole DAC in the linearity bench managed 2.4 s a code with
+eight sweeps side by side, about 40 minutes a sweep, and was stopped. In scratch runs of 64
+codes at tt the decoder's devices alone took more than half of each gmin-stepped point:
+0.94 s a code with the decoder, 0.61 s with ``itl2=10 itl1=300``, and 0.36 s with the switch
+inputs driven from the code directly, all currents equal within 1e-15 A. The linearity bench
+now wires the blocks without the decoder, whose outputs sit at the rails in DC. The decoder
+is still in top, settle and startup, and its logic is tested on its own.
