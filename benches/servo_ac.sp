@@ -46,9 +46,7 @@ xcore na nb da db dc iref vcn
 + 0 ikatrim_core
 xbias iref vcn vcp vba vbp vbs vbc vdd 0 ikatrim_bias
 xsa na vref ga vba vbs vbc vdd 0 ikatrim_servo
-xsb nb nf gb vba vbs vbc vdd 0 ikatrim_servo
-xrf na nf 0 sky130_fd_pr__res_high_po w=1.41 l=202.7
-xcf nf 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xsb nb vref gb vba vbs vbc vdd 0 ikatrim_servo
 xmir gam gbm vcp da db dc nam nbm na nb pin vdd ikatrim_mirror
 cwna na 0 150f
 cwnb nb 0 150f

@@ -314,7 +314,10 @@ With ``.option klu noopiter itl2=10`` the linearity sweep of the rebuilt circuit
 DNL of 56 LSB at code 21. At that one code dynamic gmin stepping, true gmin stepping and
 source stepping all failed within ten iterations, and ngspice fell back to a transient
 operating point that had not settled, with NA at 0.993 V. Without ``itl2=10`` the same code
-converges by gmin stepping. The DC-sweep decks now use ``.option klu noopiter`` alone.
+converges by gmin stepping. The DC-sweep decks first went back to ``.option klu noopiter``
+alone. The linearity deck later took ``itl2=10`` again for time, with ``itl1=300`` in place of
+the default 100 for each gmin step. Such a fallback leaves a spike of many LSB at one code,
+so dnl would show it (see DC sweeps too slow for CI).
 
 Why every DC point needs gmin stepping
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

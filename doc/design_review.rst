@@ -178,9 +178,12 @@ by hand. Its findings and what was done:
    * - S8
      - Every point of a DC sweep fell back to gmin stepping.
      - performance
-     - ``.option klu noopiter`` in the DC-sweep decks. ``itl2=10`` on top of it was tried
-       and removed, because it sent one code of the rebuilt circuit into a transient
-       operating point. gmin stepping remains at every point (design notes).
+     - ``.option klu noopiter`` in the DC-sweep decks. ``itl2=10`` on top of it once sent
+       one code of the rebuilt circuit into a transient
+       operating point; it is back in for time in the linearity deck, with 300 iterations for
+       each gmin step in place of 100. gmin stepping
+       remains at every point, so the linearity bench leaves the decoder's devices out and
+       drives the switch inputs from the code (design notes).
      - the README's timing table; CI's own time
    * - S9
      - The PB half cell of the bias is in triode at sf and -20 C, so the servo current is

@@ -11,14 +11,8 @@ xcore NA NB DA DB DC IREF VCN
 + VSS ikatrim_core
 xbias IREF VCN VCP VBA VBP VBS VBC VDD VSS ikatrim_bias
 xsa NA VREF GA VBA VBS VBC VDD VSS ikatrim_servo
-xsb NB NF GB VBA VBS VBC VDD VSS ikatrim_servo
+xsb NB VREF GB VBA VBS VBC VDD VSS ikatrim_servo
 xmir GA GB VCP DA DB DC NA NB NA NB IOUT VDD ikatrim_mirror
-
-* Servo B holds NB at NA rather than at VREF, so only its own offset reaches the ladder.
-* The 94 ns low-pass gives servo B a quiet reference above its crossover; a slower one
-* lets NB lag NA after a code step and the ladder carries that to the pin
-xrf NA NF VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xcf NF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * estimated wire loads
 cwna NA VSS 150f
