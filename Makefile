@@ -19,11 +19,11 @@ build/layout/ikatrim_core.gds: layout/ikatrim_core.tcl
 layout-png: build/layout/ikatrim_core.gds
 	klayout -zz -rd gds=build/layout/ikatrim_core.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/ikatrim_core_layout.png -r layout/plot.py
 
-# the worst settle step (287 to 799 at ff_hot, nominal sample) with its nodes, for the
-# design notes: doc/plots/settle_287_799_ff_hot.png
+# the worst settle step (256 to 768 at ff_hot, nominal sample) with its nodes, for the
+# design notes: doc/plots/settle_256_768_ff_hot.png
 plots: decode layout
 	signoff sim signoff/plots/ikatrim_plots.toml settle_nodes --corner ff_hot --samples 0 -j 1 --out build/plots
-	gnuplot -e "datafile='build/plots/spec/settle_nodes/ff_hot/settle_nodes.dat'; outfile='doc/plots/settle_287_799_ff_hot.png'; t0=19.5; t1=23.5; title='287 to 799 at ff\\_hot, nominal sample'" doc/plots/settle_step.gp
+	gnuplot -e "datafile='build/plots/spec/settle_nodes/ff_hot/settle_nodes.dat'; outfile='doc/plots/settle_256_768_ff_hot.png'; t0=1.5; t1=5.5; title='256 to 768 at ff\\_hot, nominal sample'" doc/plots/settle_step.gp
 
 test: decode
 	tclsh tests/run.tcl

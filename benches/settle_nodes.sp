@@ -32,6 +32,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 32u
-wrdata settle_nodes.dat i(vpin) v(xdac.na) v(xdac.nb) v(xdac.nf) v(xdac.ga) v(xdac.gb)
+wrdata settle_nodes.dat i(vpin) v(xdac.na) v(xdac.nb) v(xdac.ga) v(xdac.gb)
 .endc
 .end

@@ -27,20 +27,19 @@ near 3 MHz with a zero an octave above. Nothing inside the loop is a resistor ab
 
 The gate line gets 6.4 uA either way whatever its level, from about 0.3 V up to 0.5 V below
 VDD, so a step never waits on a slewing resistor. On the 256 to 768 step NA dips by about
-65 mV and the gate line moves in one stroke (figure below).
+70 mV and the gate line moves in one stroke (figure below).
 
-Servo B does not compare NB with VREF. Its inverting input is NA through 47 kohm and 2 pF
-(``xrf``, ``xcf`` in ikatrim_dac), so only servo B's offset reaches the ladder. The low-pass
-keeps NA's disturbance out of servo B above its crossover, which bought 5 degrees on loop B.
-A slower one costs settling, because NB then lags NA after a step and the ladder carries the
-difference to the pin (see the failure entries).
+Both servos compare their node with VREF. Referencing servo B to NA instead, so that only
+its offset reaches the ladder, met the offset row but made every point of the DC sweeps 4.5
+times slower at ff_hot (see the failure entries), and was taken out.
 
-.. image:: plots/settle_287_799_ff_hot.png
+.. image:: plots/settle_256_768_ff_hot.png
    :width: 70%
 
-The worst of the four settle steps, 287 to 799 at ff_hot (nominal sample, ``make plots``).
-NA dips and recovers within a microsecond. NB first follows the code's share and then NF, and
-the small overshoot of the pin current is NB's excursion seen through the ladder.
+The 256 to 768 step at ff_hot, the worst of the four settle steps in a scratch run (nominal
+sample, ``make plots``). NA dips by about 70 mV and is back within a microsecond, while the
+gate lines move in one stroke. NB rises as the code's share leaves it and servo B pulls it
+back, and that excursion reaches the pin through the ladder as the small overshoot.
 
 Two loop views
 --------------
@@ -78,7 +77,8 @@ worst of both loops and the three codes):
    * - two bleeds, 1.2 kohm, 19 pF
      - 62 / 60
      - 63 / 68
-   * - masters W 500 L 1.58, copy cascode W 640 L 3.25 (compliance), 2 pF on NF
+   * - masters W 500 L 1.58, copy cascode W 640 L 3.25 (compliance), servo B on NA
+       through 47 kohm and 2 pF
      - 67 / 63
      - 60 / 65
    * - master cascodes W 100 L 0.5
@@ -87,6 +87,9 @@ worst of both loops and the three codes):
    * - 8 pF on gate line B, 23 pF
      - 68 / 64
      - 63 / 72
+   * - servo B back on VREF, no low-pass
+     - 75 / 70
+     - 62 / 69
 
 The master cascodes no longer share the copy cascode's geometry. They keep its W/L, so their
 gate drive is close, and the copy's drain still tracks the master's within the difference of
@@ -96,9 +99,9 @@ as a bend.
 NA - NB offset
 --------------
 
-Servo B's offset is what reaches the ladder. Every device of its first stage counts, each
-referred to the input through its transconductance against the pair's, and the first stage
-runs at 3.2 uA a side with the fold sources at 6.4 uA and Gm near 90 uS:
+Each servo's offset reaches the ladder, so NA - NB carries both. Every device of a first
+stage counts, each referred to the input through its transconductance against the pair's.
+The first stage runs at 3.2 uA a side with the fold sources at 6.4 uA and Gm near 90 uS:
 
 .. list-table::
    :header-rows: 1
@@ -121,14 +124,16 @@ runs at 3.2 uA a side with the fold sources at 6.4 uA and Gm near 90 uS:
    * - its resistors
      - W 1.41 L 202.7
      - 0.046
-   * - in all, root sum of squares
+   * - one servo, root sum of squares
      -
      - 0.236
 
-That is 0.94 mV at 4 sigma against the specification's 1.5 mV. The fold cascodes and the tail
-add nothing to first order. A scratch run of the offset bench over 30 seeds at tt gave a sigma
-of 0.27 mV at code 31 and a mean of 0.15 mV. The mean is systematic: servo B's finite gain
-with its gate line at another level than servo A's.
+Two servos give 0.33 mV sigma for NA - NB by this budget, 1.3 mV at 4 sigma against the
+specification's 1.5 mV. The offset bench over the 30 seeds of the offset_sigma row read
+0.418 mV at tt (``signoff sim signoff/ikatrim.toml offset``), above the row's 0.375 mV, so
+the budget above is about 25 % optimistic and the row stands in signoff/pending. With servo
+B referenced to NA the same seeds read 0.323 mV. The fold sources and the nfet mirror are the
+next places for area.
 
 Failures met
 ------------
@@ -300,12 +305,12 @@ but cost the node view 3 to 7 degrees and was not kept.
 Low-pass in front of servo B against settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With NF tied straight to NA, loop B's gate view read 61 to 62 degrees at code 1023 at tt,
-ss_cold and ff_hot. A
-6.4 pF capacitor on NF lifted it to 69 degrees at tt, but NB then lagged NA after every step
+While servo B took NA as its reference, with its reference input (NF) tied straight to NA,
+loop B's gate view read 61 to 62 degrees at code 1023 at tt, ss_cold and ff_hot. A 6.4 pF
+capacitor on NF lifted it to 69 degrees at tt, but NB then lagged NA after every step
 and settling went from 1.05 us to 1.54 us (256 to 768) and 1.79 us (287 to 799) at tt. 2 pF
 keeps most of the margin (63 to 67 degrees at ff_hot and ss_cold) for 1.21 us and 1.38 us at
-tt.
+tt. The NA reference and its low-pass were later taken out (last entry).
 
 A limited Newton attempt sent points into a transient operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -393,3 +398,14 @@ codes at tt the decoder's devices alone took more than half of each gmin-stepped
 inputs driven from the code directly, all currents equal within 1e-15 A. The linearity bench
 now wires the blocks without the decoder, whose outputs sit at the rails in DC. The decoder
 is still in top, settle and startup, and its logic is tested on its own.
+
+Servo B referenced to NA slowed the DC sweeps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With servo B taking NA (through 47 kohm and 2 pF) as its reference, a clean-clone CI run
+showed linearity sweeps of 40 minutes and more, and CI would not have fitted its two hours.
+16 codes of the linearity bench at ff_hot took 97 s with that reference and 21 s with VREF,
+both with gmin stepping at every point; the bias replica's body and the loop with ideal
+amplifiers had been ruled out by then. Servo B went back to VREF. The offset row, met at
+0.323 mV with the NA reference, now reads 0.418 mV; the gate-line view gained 6 to 10
+degrees and the worst settle step went from 1.65 us to 1.48 us at ff_hot (scratch runs, nominal sample).

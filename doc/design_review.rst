@@ -151,9 +151,10 @@ by hand. Its findings and what was done:
      - The NA - NB offset was over its budget, 0.8 to 0.9 mV sigma by hand (0.39 mV
        simulated over 30 seeds).
      - serious
-     - Servo B takes NA as its reference, so only its offset counts, and its first stage
-       keeps the lvt devices out of the signal path with degenerated sources. The budget with
-       every device is in the design notes.
+     - The rebuilt first stage keeps the lvt devices out of the signal path with degenerated
+       sources; the budget with every device is in the design notes. Referencing servo B to
+       NA met the row (0.323 mV) but slowed every DC point 4.5 times at ff_hot and was taken
+       out. The row reads 0.418 mV and stands in signoff/pending.
      - the offset bench; the row offset_sigma (30 seeds at tt, 0.375 mV)
    * - S5
      - A 1.5 Mohm resistor inside the loop was simulated with its capacitance at its ends

@@ -172,9 +172,9 @@ for {set j 0} {$j < 30} {incr j} {
 
 # bleed resistors, dummies at both ends
 set bleed_x 211
-set bleed_y 38.5
-set bleed_pad 38.4975
-place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 75 nx 4 guard 1] res_bleed $bleed_x $bleed_y
+set bleed_y 19.75
+set bleed_pad 19.7475
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 37.5 nx 4 guard 1] res_bleed $bleed_x $bleed_y
 
 # bottom ends on VSS; resistor dummies shorted along their bodies
 set vss_y [expr {$res_y - $res_pad}]
@@ -235,8 +235,8 @@ set cascodes {
     u4 172 10 2 T11
     u5 184 10 2 T12
     u6 196 10 2 T13
-    ba 210 4 1 NA
-    bb 220 4 1 NB
+    ba 210 8 1 NA
+    bb 220 8 1 NB
 }
 foreach {owner x w nf top} $cascodes {
     lassign [cascode casc_$owner $x $w $nf 1] sources drains ymid
@@ -251,7 +251,7 @@ rect m1 62.5 [expr {$gate_y - 0.115}] 221.5 [expr {$gate_y + 0.115}]
 # bleed sources, gates on VBN
 set bleed_src {ba 272 bb 286}
 foreach {owner x} $bleed_src {
-    lassign [cascode src_$owner $x 4 1 10] drains sources ymid
+    lassign [cascode src_$owner $x 8 1 10] drains sources ymid
     set sx [lindex $sources 0]
     via $sx $ymid 1 3
     lappend source_pin($owner) [list $sx m3 $ymid]

@@ -32,14 +32,14 @@ x3 D VBN VSS ikatrim_half
 x4 D VBN VSS ikatrim_half
 .ends ikatrim_keepalive
 
-* bleed of about 1.8 uA, so the servo stays closed when its node carries no code. It is all
-* that the master's cascode carries then, and less puts the cascode's drain pole inside the
-* Miller loop
+* bleed of about 3.6 uA, so the servo stays closed when its node carries no code. It is all
+* that the master's cascode carries then. Less puts the cascode's drain pole inside the
+* Miller loop, and lets the cascode cut off on a step that empties the node
 .subckt ikatrim_bleed T VBN VCN VSS
-xc T VCN D VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc T VCN D VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * weak inversion, so most of VBN lands on the resistor
-xm D VBN S VSS sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xm D VBN S VSS sky130_fd_pr__nfet_01v8 w=8 l=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37.5
 .ends ikatrim_bleed
 
 * steering pair; wells on their own node, so no body effect

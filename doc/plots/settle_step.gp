@@ -8,7 +8,7 @@ set grid
 set ylabel "pin (uA)"
 plot datafile using ($1*1e6):($2*1e6) with lines notitle
 set ylabel "V"
-plot datafile using ($1*1e6):3 with lines title "NA", datafile using ($1*1e6):4 with lines title "NB", datafile using ($1*1e6):5 with lines title "NF"
+plot datafile using ($1*1e6):3 with lines title "NA", datafile using ($1*1e6):4 with lines title "NB"
 set xlabel "time (us)"
-plot datafile using ($1*1e6):6 with lines title "GA", datafile using ($1*1e6):7 with lines title "GB"
+plot datafile using ($1*1e6):5 with lines title "GA", datafile using ($1*1e6):6 with lines title "GB"
 unset multiplot

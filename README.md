@@ -12,9 +12,9 @@ through a cascode, and a cascoded copy of the same geometry delivers the current
 Master B returns the complementary current to the supply.
 
 Each servo is a two-stage Miller op-amp whose output is its own servo node. The first stage,
-ikatrim_servo, drives the master's gate line as a current; the master is the second stage and
-a capacitor from the servo node to the gate line is its Miller capacitor. Servo B takes NA,
-through a low-pass, as its reference, so only servo B's offset reaches the ladder.
+ikatrim_servo, drives the master's gate line as a current. The master is the second stage, and
+a capacitor from the servo node to the gate line is its Miller capacitor. Both servos compare
+their node with VREF.
 
 ```
  VDD ───┬──────────────┬───────────────┬─────────────── ikatrim_bias (IREF 12.8 uA in)
@@ -24,7 +24,7 @@ through a low-pass, as its reference, so only servo B's offset reaches the ladde
         │              │ CF to GA      │ CF to GB         CF 23 pF (Miller)
       IOUT           NA ─ bleeds     NB ─ bleeds
       (load)           │ servo A       │ servo B          NA, NB on the + inputs;
-       │               │  - on VREF    │  - on NA via RC  first stage current into GA, GB
+       │               │  - on VREF    │  - on VREF       first stage current into GA, GB
        ┌───────────────┴───────────────┴──────────────────────────┐
        │ 14 pfet_01v8_lvt switch pairs, wells on NA and NB         │
        │ 7 x 128-LSB units | 64-LSB middle | 64-LSB root and R-2R  │
@@ -42,7 +42,7 @@ through a low-pass, as its reference, so only servo B's offset reaches the ladde
 | ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 500 L 1.58), the copy's lvt cascode (W 640 L 3.25), short master cascodes (W 100 L 0.5), the 23 pF Miller capacitors with 1.2 kohm, and 8 pF on gate line B |
 | ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP from an lvt replica of the copy cascode whose source a divider holds near 0.35 V below VDD, VBA for the servo tails, and VBS, VBC for the fold sources and cascodes |
 | ikatrim_decode | rtl/ikatrim_decode.sv | code to 14 complementary switch drives, synthesised to 34 sky130_fd_sc_hd cells by scripts/synth_decode.tcl and written out as SPICE (build/decode/ikatrim_decode.spice) |
-| ikatrim_dac | spice/ikatrim_dac.spice | top level; wires the blocks, servo B's reference low-pass (47 kohm, 2 pF) and the estimated wire loads of the blocks that are not drawn |
+| ikatrim_dac | spice/ikatrim_dac.spice | top level; wires the blocks and carries the estimated wire loads of the blocks that are not drawn |
 
 ## Ports
 
@@ -56,33 +56,45 @@ through a low-pass, as its reference, so only servo B's offset reaches the ladde
 
 ## Results
 
-Every figure below comes from the whole run of `signoff run signoff/ikatrim.toml` that
-`.ci/run` made on a clean clone of this repository on 2026-12-23 (a run in the working tree
-just before gave the same figures), on the schematic with junction areas and estimated wire loads (no block is drawn
-yet), at tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low
-resistors). The worst value over the corners and fixed-seed mismatch samples is given.
+The figures come from the runs named below, all on 2026-12-24 in the working tree of the
+commit that added them, with the core extracted from its layout and the other blocks as
+schematics with junction areas and estimated wire loads. Corners are tt, ss_cold (ss,
+1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low resistors). Margin is the
+distance of the worst figure from its limit.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| DNL, 8 samples | within 0.5 LSB | 0.21 LSB | ss_cold sample 2 | met, monotonic everywhere |
-| INL, endpoint, 8 samples | within 1 LSB | 0.64 LSB | ss_cold sample 5 | met |
-| INL, stretch, nominal | within 0.5 LSB | 0.04 LSB | ff_hot | met |
-| full-scale change, pin 0.2 V to 1.0 V, 8 samples | 0.5 LSB | 0.47 LSB | ff_hot sample 5 | met |
-| the same up to 1.1 V at 1.62 V, stretch | 0.5 LSB | 0.89 LSB | ff_hot | missed |
-| servo phase margin, both loops, codes 0, 512, 1023, 4 samples | 60 deg or more | 50.2 deg | ff_hot sample 2 | missed |
-| settling, 256 to 768, to 0.5 LSB, 4 samples | 2 us | 3.33 us | ss_cold sample 3 | missed |
-| supply current at code 1023 | 0.7 mA | 0.341 mA | tt | met |
-| transfer error at tt, codes 0 to 1023 | 1 % of full scale | 0.003 % | tt | met |
-| transfer error, 4 samples | 2 % of full scale | 0.18 % | ss_cold sample 1 | met |
-| start-up to 0.5 LSB at code 768, 4 samples | 20 us | 21.6 us | ss_cold sample 4 | missed |
-| model against transistors | 0.2 LSB | | | not built |
-| logic bench, reset test, flow slack and violations | | | | not built |
+| row | limit | worst | where | margin | run |
+|---|---|---|---|---|---|
+| phase margin, both loops, both views, codes 0, 512, 1023 | 60 deg or more | @PM@ | @PMW@ | @PMM@ | N |
+| settling, 256 to 768 | 2 us | @ST@ | @STW@ | @STM@ | N |
+| settling, worst of four steps (project row) | 2 us | @SW@ | @SWW@ | @SWM@ | N |
+| start-up at code 768 | 20 us | @SU@ | @SUW@ | @SUM@ | N |
+| transfer error at tt | 1 % of full scale | @FT@ | tt | @FTM@ | N |
+| transfer error | 2 % of full scale | @F@ | @FW@ | @FM@ | N |
+| supply current at code 1023, tt | 0.7 mA | @IDD@ | tt | @IDDM@ | N |
+| NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.418 mV | tt | missed by 0.043 mV | O |
+| DNL, core alone, NA and NB held | 0.5 LSB | @DC@ | @DCW@ | @DCM@ | C |
+| DNL and INL of the pin, whole DAC | 0.5 and 1 LSB | @LIN@ | tt | @LINM@ | L |
+| compliance at 1.62 V, pin 0.2 V to 1.0 V (project row) | 0.5 LSB | 0.31 LSB | ff, 105 C, 1.62 V | 0.19 LSB | X |
+| the same to 1.1 V at 1.62 V, stretch | 0.5 LSB | 0.70 LSB | fs, 105 C, 1.62 V | missed | X |
+| model, logic bench, reset test, flow | | | | not built | |
 
-The zero-code output is the bleed, 0.72 to 1.26 uA over the corners and samples of the same
-run. The missed rows and every part not built yet stand in signoff/pending with their
-reasons, and doc/design_notes.rst has the attempts so far. The planted fault (servo A's
-inputs swapped) is caught in that run. A separate `signoff sim ... top --corner tt` on a
-patched copy showed why: the pin sits at 624 uA at every code.
+Runs:
+
+- N: `signoff sim signoff/ikatrim.toml servo_ac settle startup top --corner tt,ss_cold,ff_hot
+  --samples 0`, nominal sample only. The rows ask for 4 mismatch samples; those are in the
+  sign-off run, which had not finished when this table was written.
+- O: `signoff sim signoff/ikatrim.toml offset`, the row's 30 seeds at tt.
+- C: `signoff sim signoff/ikatrim_core.toml core_linearity --corner tt,ss_cold,ff_hot
+  --samples 0`, extracted core, nominal sample.
+- L: `signoff sim signoff/ikatrim.toml linearity --corner tt --samples 0`, nominal sample;
+  the 8-sample figures at the three corners come from the sign-off run.
+- X: `make crossings` at commit eef3180 (doc/crossings.rst), nominal sample, while servo B
+  still took NA as its reference; the copy stack it measures has not changed since.
+
+The core is 0.144 mm2 as drawn (ikatrim_core.area_um2 from `signoff run
+signoff/ikatrim_core.toml`; doc/layout.rst). The zero-code output is the bleed, @I0@ over the
+corners of run N. Every unmet row and every part not built yet stands in signoff/pending
+with its reason, and doc/design_notes.rst has the attempts.
 
 ## Using it
 
@@ -96,11 +108,14 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `make top` | builds the decoder and runs the whole circuit at tt; prints the pin current at each loaded code (i0 to i1023, in A) and the supply current |
 | `make layout` | draws ikatrim_core in Magic from the kit's device generators and writes build/layout/ikatrim_core.gds |
+| `make crossings` | runs top, servo_ac, settle, startup, compliance and offset once at the six crossings of signoff/crossings/ikatrim_crossings.toml, two cores, and writes build/crossings/figures.md |
+| `make plots` | the worst settle step with its servo nodes and gate lines, doc/plots/settle_256_768_ff_hot.png (needs gnuplot) |
 | `make check` | what CI runs: installs what is missing, builds everything, runs `tclsh tests/run.tcl` and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`tclsh tests/run.tcl` alone runs the project's own tests (the decoder's benches and the
-measurement scripts) and ends with a line `N passed, N failed`. One bench at one corner runs
-with `signoff sim signoff/ikatrim.toml BENCH --corner ss_cold --samples 0`.
+`tclsh tests/run.tcl` alone runs the project's own tests (the decoder's benches, the
+measurement scripts and the crossings table) and ends with a line `N passed, N failed`. One
+bench at one corner runs with `signoff sim signoff/ikatrim.toml BENCH --corner ss_cold
+--samples 0`.
 
 ## Benches
 
@@ -108,23 +123,25 @@ Benches are plain ngspice decks in benches/, run by signoff at tt, ss_cold and f
 fixed-seed mismatch samples where the rows ask for them. The pin is held through 1 kohm to
 0.9 V with 2 pF unless the bench sweeps it. Measurements are Tcl scripts in scripts/.
 
-| bench | rows | how | one run at ss_cold |
+| bench | rows | how | one run |
 |---|---|---|---|
-| linearity | dnl, inl | DC sweep of all 1024 codes through the decoder, register left out; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | 287 s |
-| compliance | compliance, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V | 81 s |
-| servo_ac | phase_margin | Tian's method at the gate line of both loops at codes 0, 512 and 1023; scripts/loopgain.tcl | 15 s |
-| settle | settling | transient, D9 rises through a standard-cell buffer, code 256 to 768; scripts/settle.tcl | 22 s |
-| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through standard-cell buffers, 6 us each; scripts/transfer.tcl | 42 s |
-| startup | startup | VDD ramps from zero in 5 us at code 768 | 30 s |
+| linearity | dnl, inl | DC sweep of all 1024 codes; the switch inputs are driven from the code as the decoder drives them, without its devices; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | about 18 min at tt with eight sweeps side by side |
+| core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | about 1 min |
+| compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | about 1 min |
+| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | about 1 min |
+| settle | settling, settling_steps | one transient, D9 through a standard-cell buffer: 256 to 768, 768 to 256, 287 to 799, 799 to 287; scripts/steps.tcl | about 3 min |
+| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through standard-cell buffers, 6 us each; scripts/transfer.tcl | about 2 min |
+| startup | startup | VDD ramps from zero in 5 us at code 768 | about 1 min |
+| offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | a few seconds |
 
-The times are wall time of `signoff sim` for one run at ss_cold on this machine, with other
-runs going on beside it. A whole `signoff run` asks for 27 linearity runs among about 100,
-and took about 36 minutes on 8 cores. Every point of the DC sweeps falls back to gmin
-stepping, which is why the sweeps are slow. CI therefore does not fit the aim of 30 minutes
-on 2 cores, and that item is open in signoff/pending.
+The times are wall times of single runs on this machine with other runs beside them. Every
+point of the DC sweeps falls back to gmin stepping (design notes), and the 27 linearity
+sweeps dominate a sign-off run: one on a clean clone was estimated at over an hour and a
+half on 8 cores from its progress, so CI misses its aim of 30 minutes, which stands in
+signoff/pending.
 
 ## Tools
 
 signoff (sign-off, not carried), ngspice 45, Yosys with the sky130_fd_sc_hd Liberty, Icarus
-Verilog, tclsh 8.6 with tcllib's json package, GNU make and patch, and the sky130A PDK under
-$PDK_ROOT.
+Verilog, Magic with the kit's device generators, tclsh 8.6 with tcllib's json package, GNU
+make and patch, the sky130A PDK under $PDK_ROOT, and gnuplot for `make plots` only.
