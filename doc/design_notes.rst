@@ -14,16 +14,17 @@ of the specification. The first stage is ikatrim_servo: an nfet pair with a fold
 output that drives the master's gate line as a current, plus or minus 6.4 uA. The second stage
 is the master PMOS of ikatrim_mirror with its cascode, and its load is the current-steering
 array. The Miller capacitor is the 23 pF from the servo node to the gate line (``xfa``,
-``xfb``), with 1.2 kohm in series. The op-amp's output is the servo node itself, fed back to
+``xfb``), with 0.7 kohm in series. The op-amp's output is the servo node itself, fed back to
 the non-inverting input, because the master inverts. The copy shares master A's gate line.
 
 Around crossover the loop is type 1. The master and its Miller capacitor form the one
 integrator, so the gain is Gm / (2 pi f CF) with the first stage's Gm of about 90 uS, and the
-crossover sits near 0.7 MHz whatever the master's current. The second pole is the master's
+crossover sits near 0.5 MHz whatever the master's current (0.44 to 0.50 MHz at the gate line
+over tt, ss_cold and ff_hot). The second pole is the master's
 gm over the gate line and node capacitance. It is lowest at the master's lowest current
-(keep-alive plus bleed, 26 uA), where it still sits about 2.5 times above the crossover. The
-first stage has no slow internal node: its fold nodes sit near 100 MHz and its nfet mirror
-near 3 MHz with a zero an octave above. Nothing inside the loop is a resistor above 200 kohm.
+(keep-alive plus bleed, 29 uA), which is where the gate-line view reads its lowest margin. The
+first stage has no slow internal node: by hand estimate its fold nodes sit near 100 MHz and
+its nfet mirror near 3 MHz with a zero an octave above. Nothing inside the loop is a resistor above 200 kohm.
 
 The gate line gets 6.4 uA either way whatever its level, from about 0.3 V up to 0.5 V below
 VDD, so a step never waits on a slewing resistor. On the 256 to 768 step NA dips by about
@@ -36,8 +37,9 @@ times slower at ff_hot (see the failure entries), and was taken out.
 .. image:: plots/settle_256_768_ff_hot.png
    :width: 70%
 
-The 256 to 768 step at ff_hot, the worst of the four settle steps in a scratch run (nominal
-sample, ``make plots``). NA dips by about 70 mV and is back within a microsecond, while the
+The 256 to 768 step at ff_hot, the worst of the four settle steps (nominal sample,
+``make plots`` at commit 46dc964, with the bleeds and series resistor before their last
+change; not drawn again since). NA dips by about 70 mV and is back within a microsecond, while the
 gate lines move in one stroke. NB rises as the code's share leaves it and servo B pulls it
 back, and that excursion reaches the pin through the ladder as the small overshoot.
 
@@ -74,7 +76,7 @@ worst of both loops and the three codes):
    * - master cascodes W 200 L 1
      - 57 / 52
      - 50 / 56
-   * - two bleeds, 1.2 kohm, 19 pF
+   * - bleed doubled to 1.8 uA, 1.2 kohm, 19 pF
      - 62 / 60
      - 63 / 68
    * - masters W 500 L 1.58, copy cascode W 640 L 3.25 (compliance), servo B on NA
@@ -90,6 +92,9 @@ worst of both loops and the three codes):
    * - servo B back on VREF, no low-pass
      - 75 / 70
      - 62 / 69
+   * - bleed 3.6 uA, 0.7 kohm in series with the Miller capacitor
+     - 73 / 70
+     - 69 / 73
 
 The master cascodes no longer share the copy cascode's geometry. They keep its W/L, so their
 gate drive is close, and the copy's drain still tracks the master's within the difference of
@@ -409,3 +414,18 @@ both with gmin stepping at every point; the bias replica's body and the loop wit
 amplifiers had been ruled out by then. Servo B went back to VREF. The offset row, met at
 0.323 mV with the NA reference, now reads 0.418 mV; the gate-line view gained 6 to 10
 degrees and the worst settle step went from 1.65 us to 1.48 us at ff_hot (scratch runs, nominal sample).
+
+A step that empties a node cut its master's cascode off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With both servos on VREF and a 1.8 uA bleed, top read a transfer error of 16 % at ff_hot
+(nominal sample), all of it at code 1023. The step from 768 to 1023 takes the last of node
+B's code away. Servo B raised gate line B past its final level, master B fell below its
+keep-alive sink, and its cascode cut off, so nothing but the bleed pulled NB down while the
+rising gate line pushed NB up through the Miller capacitor: the first stage's positive loop
+of the node view, now without the master's loop around it. NB sat near 1.06 V for 3 us and
+then fell to 0.73 V. Doubling the bleed again (3.6 uA on each node, and the zero-code output
+with it) keeps the cascode on; top then read 0.27 to 0.31 % at tt, ss_cold and ff_hot. The
+settle bench never steps into an empty node, which is why it did not show this. The same
+change with 0.7 kohm in series with the Miller capacitor, in place of 1.2 kohm, lifted the
+worst phase margin at ss_cold from 60.8 to 69.1 degrees (servo_ac, nominal sample).

@@ -25,7 +25,7 @@ keep-alive resistors fill the outer positions in the same mirrored way. Left to 
 
 The R-2R ladder has its own resistor column on the left, 19 res_high_po_1p41 (L 202.7 um)
 and a dummy at each end in one generator array. The two halves of each 2R leg sit side by
-side. The two bleed resistors (res_high_po_0p35, L 150 um) sit between two dummies at the
+side. The two bleed resistors (res_high_po_0p35, L 37.5 um) sit between two dummies at the
 right of the unit resistors.
 
 The 28 half-cell nfets (W 32 L 10, two fingers) form a 4 x 7 array above the resistors,
@@ -93,8 +93,11 @@ Results
 -------
 
 The figures below come from one whole run of ``signoff run signoff/ikatrim_core.toml -j 2``
-in the working tree, with the layout of this commit. It took 34 minutes, of which the 24
-linearity sweeps took 33.
+in the working tree at commit 36ebd52, when the bleed was 0.9 uA (resistor L 150 um, devices
+W 2). It took 34 minutes, of which the 24 linearity sweeps took 33. The bleed has been made
+larger twice since; DRC and LVS of the present layout pass (``signoff run
+signoff/ikatrim_core.toml --only drc,lvs`` at commit 144702f), and dnl_core of the whole
+sign-off run on it had not finished when this was written.
 
 .. list-table::
    :header-rows: 1
@@ -114,11 +117,11 @@ linearity sweeps took 33.
    * - planted fault unit_resistor_short
      - caught by LVS
 
-The dnl_core bench (benches/core_linearity.sp) holds NA and NB at VREF through 1 ohm, feeds
-VBN and VCN from ikatrim_bias and drives the switches through the synthesised decoder. The
-core in it is the extracted netlist, but the bias and the decoder are still schematics, so
-signoff counts the row as met on the schematic only. It stands in signoff/pending until
-both have a layout.
+The dnl_core bench (benches/core_linearity.sp) holds NA and NB at VREF through 1 ohm and
+drives the core alone: VBN and VCN come from a replica of one unit and of the cascode bias
+made of kit devices in the bench, and the switch inputs from the code, each through 1 kohm.
+A first version fed the core from ikatrim_bias and the decoder, and signoff then counted the
+row as a schematic figure, since those blocks have no layout.
 
 The area is well above the 0.08 to 0.1 mm2 of the plan. Most of it goes to the resistor
 columns, which are 277 um tall, and to the ring of 26 dummies around the 28 half-cell

@@ -19,8 +19,8 @@ xca NA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 
 xcb NB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * Miller capacitors, 23 pF from each servo node (MA, MB) to its gate line. With the
-* servo's 90 uS the loop crosses near 0.7 MHz, where the master's lowest current still
-* keeps the second pole 2.5 times higher
+* servo's 90 uS the loop crosses near 0.5 MHz, well below the second pole that the
+* master makes at its lowest current
 xfa1 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xfa2 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xfa3 MA ZA sky130_fd_pr__cap_mim_m3_1 w=40 l=40

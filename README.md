@@ -37,9 +37,9 @@ their node with VREF.
 
 | block | file | contents |
 |---|---|---|
-| ikatrim_core | spice/ikatrim_core.spice | 6.4 uA half cells (nfet_01v8 W 32 L 10 over 31.25 kohm of res_high_po), seven 12.8 uA units, the middle branch, the ladder root and R-2R ladder (R = 46.9 kohm), the always-on termination switch, 14 steering pairs, keep-alive sinks and two 1.8 uA bleeds on each node; drawn by layout/ikatrim_core.tcl (doc/layout.rst) |
+| ikatrim_core | spice/ikatrim_core.spice | 6.4 uA half cells (nfet_01v8 W 32 L 10 over 31.25 kohm of res_high_po), seven 12.8 uA units, the middle branch, the ladder root and R-2R ladder (R = 46.9 kohm), the always-on termination switch, 14 steering pairs, keep-alive sinks and a 3.6 uA bleed on each node; drawn by layout/ikatrim_core.tcl (doc/layout.rst) |
 | ikatrim_servo | spice/ikatrim_servo.spice | first stage of the servo op-amp: nfet pair (W 200 L 5) with a folded cascode output, lvt fold sources on resistors and a degenerated nfet mirror, plus or minus 6.4 uA into the gate line |
-| ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 500 L 1.58), the copy's lvt cascode (W 640 L 3.25), short master cascodes (W 100 L 0.5), the 23 pF Miller capacitors with 1.2 kohm, and 8 pF on gate line B |
+| ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 500 L 1.58), the copy's lvt cascode (W 640 L 3.25), short master cascodes (W 100 L 0.5), the 23 pF Miller capacitors with 0.7 kohm, and 8 pF on gate line B |
 | ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP from an lvt replica of the copy cascode whose source a divider holds near 0.35 V below VDD, VBA for the servo tails, and VBS, VBC for the fold sources and cascodes |
 | ikatrim_decode | rtl/ikatrim_decode.sv | code to 14 complementary switch drives, synthesised to 34 sky130_fd_sc_hd cells by scripts/synth_decode.tcl and written out as SPICE (build/decode/ikatrim_decode.spice) |
 | ikatrim_dac | spice/ikatrim_dac.spice | top level; wires the blocks and carries the estimated wire loads of the blocks that are not drawn |
@@ -49,52 +49,54 @@ their node with VREF.
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IOUT | output | code x 100 nA plus the bleed (about 1.8 uA at code 0), into 0.2 V to 1.0 V |
+| IOUT | output | code x 100 nA plus the bleed (about 3.7 uA at code 0), into 0.2 V to 1.0 V |
 | IREF | input | 12.8 uA into the IP; the LSB is IREF/128 |
 | VREF | input | servo set point, 1.0 V, draws no DC current |
 | D[9:0] | input | code, 1.8 V CMOS |
 
 ## Results
 
-The figures come from the runs named below, all on 2026-12-24 in the working tree of the
-commit that added them, with the core extracted from its layout and the other blocks as
-schematics with junction areas and estimated wire loads. Corners are tt, ss_cold (ss,
-1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low resistors). Margin is the
-distance of the worst figure from its limit.
+The figures come from the runs named below, all on 2026-12-24 in the working tree, with the
+core extracted from its layout and the other blocks as schematics with junction areas and
+estimated wire loads. Corners are tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot
+(ff, 1.98 V, 105 C, low resistors). Margin is the distance of the worst figure from its
+limit. The sign-off run on a clean clone of the last circuit had not finished when this was
+written, so the mismatch samples that the rows ask for are not in the table.
 
 | row | limit | worst | where | margin | run |
 |---|---|---|---|---|---|
-| phase margin, both loops, both views, codes 0, 512, 1023 | 60 deg or more | @PM@ | @PMW@ | @PMM@ | N |
-| settling, 256 to 768 | 2 us | @ST@ | @STW@ | @STM@ | N |
-| settling, worst of four steps (project row) | 2 us | @SW@ | @SWW@ | @SWM@ | N |
-| start-up at code 768 | 20 us | @SU@ | @SUW@ | @SUM@ | N |
-| transfer error at tt | 1 % of full scale | @FT@ | tt | @FTM@ | N |
-| transfer error | 2 % of full scale | @F@ | @FW@ | @FM@ | N |
-| supply current at code 1023, tt | 0.7 mA | @IDD@ | tt | @IDDM@ | N |
+| phase margin, both loops, both views, codes 0, 512, 1023 | 60 deg or more | 69.1 deg | ss_cold, node view, loop A, code 1023 | 9.1 deg | P |
+| settling, 256 to 768 | 2 us | 1.42 us | ff_hot | 0.58 us | F |
+| settling, worst of the four steps (project row) | 2 us | 1.42 us | ff_hot, 256 to 768 | 0.58 us | F |
+| start-up at code 768 | 20 us | 8.8 us | ss_cold | 11.2 us | F |
+| transfer error at tt | 1 % of full scale | 0.27 % | tt | 0.73 % | F |
+| transfer error | 2 % of full scale | 0.31 % | ff_hot | 1.69 % | F |
+| supply current at code 1023, tt | 0.7 mA | 0.374 mA | tt | 0.33 mA | F |
 | NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.418 mV | tt | missed by 0.043 mV | O |
-| DNL, core alone, NA and NB held | 0.5 LSB | @DC@ | @DCW@ | @DCM@ | C |
-| DNL and INL of the pin, whole DAC | 0.5 and 1 LSB | @LIN@ | tt | @LINM@ | L |
+| DNL of the core alone, NA and NB held | 0.5 LSB | 0.020 LSB | tt | 0.48 LSB | C |
+| DNL and INL of the pin, whole DAC | 0.5 and 1 LSB | | | not run on the last circuit | |
 | compliance at 1.62 V, pin 0.2 V to 1.0 V (project row) | 0.5 LSB | 0.31 LSB | ff, 105 C, 1.62 V | 0.19 LSB | X |
 | the same to 1.1 V at 1.62 V, stretch | 0.5 LSB | 0.70 LSB | fs, 105 C, 1.62 V | missed | X |
 | model, logic bench, reset test, flow | | | | not built | |
 
 Runs:
 
-- N: `signoff sim signoff/ikatrim.toml servo_ac settle startup top --corner tt,ss_cold,ff_hot
-  --samples 0`, nominal sample only. The rows ask for 4 mismatch samples; those are in the
-  sign-off run, which had not finished when this table was written.
-- O: `signoff sim signoff/ikatrim.toml offset`, the row's 30 seeds at tt.
+- P: `signoff sim signoff/ikatrim.toml servo_ac --corner tt,ss_cold,ff_hot --samples 0`,
+  commit 144702f.
+- F: `signoff sim signoff/ikatrim.toml settle top startup --corner tt,ss_cold,ff_hot
+  --samples 0`, commit 144702f.
+- O: `signoff sim signoff/ikatrim.toml offset`, the row's 30 seeds at tt, commit 144702f.
 - C: `signoff sim signoff/ikatrim_core.toml core_linearity --corner tt,ss_cold,ff_hot
-  --samples 0`, extracted core, nominal sample.
-- L: `signoff sim signoff/ikatrim.toml linearity --corner tt --samples 0`, nominal sample;
-  the 8-sample figures at the three corners come from the sign-off run.
+  --samples 0` at commit 46dc964 (bleed 1.8 uA); tt and ss_cold finished (0.020 and
+  0.019 LSB), ff_hot was stopped. The first sign-off run of the drawn core gave 0.26 LSB
+  at worst over 8 samples at the three corners with the first bleed (doc/layout.rst).
 - X: `make crossings` at commit eef3180 (doc/crossings.rst), nominal sample, while servo B
   still took NA as its reference; the copy stack it measures has not changed since.
 
-The core is 0.144 mm2 as drawn (ikatrim_core.area_um2 from `signoff run
-signoff/ikatrim_core.toml`; doc/layout.rst). The zero-code output is the bleed, @I0@ over the
-corners of run N. Every unmet row and every part not built yet stands in signoff/pending
-with its reason, and doc/design_notes.rst has the attempts.
+The core is 0.144 mm2 as drawn (ikatrim_core.area_um2; doc/layout.rst). The zero-code
+output is the bleed, 3.35 to 3.94 uA over the corners of run F. Every unmet row and every
+part not built yet stands in signoff/pending with its reason, and doc/design_notes.rst has
+the attempts.
 
 ## Using it
 
@@ -136,9 +138,10 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 
 The times are wall times of single runs on this machine with other runs beside them. Every
 point of the DC sweeps falls back to gmin stepping (design notes), and the 27 linearity
-sweeps dominate a sign-off run: one on a clean clone was estimated at over an hour and a
-half on 8 cores from its progress, so CI misses its aim of 30 minutes, which stands in
-signoff/pending.
+sweeps dominate a sign-off run. In a clean-clone CI run of an earlier state of this circuit,
+eight linearity sweeps side by side each managed about one code a second, about 18 minutes a
+sweep, which puts a whole CI near an hour and a half on 8 cores by estimate. CI therefore
+misses its aim of 30 minutes, and that stands in signoff/pending.
 
 ## Tools
 
