@@ -74,7 +74,7 @@ written, so the mismatch samples that the rows ask for are not in the table.
 | supply current at code 1023, tt | 0.7 mA | 0.374 mA | tt | 0.33 mA | F |
 | NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.418 mV | tt | missed by 0.043 mV | O |
 | DNL of the core alone, NA and NB held | 0.5 LSB | 0.020 LSB | tt | 0.48 LSB | C |
-| DNL and INL of the pin, whole DAC, tt samples 1 to 6 | 0.5 and 1 LSB | 0.18 and 0.37 LSB | tt samples 6 and 4 | 0.32 and 0.63 LSB, monotonic | S |
+| DNL and INL of the pin, whole DAC, tt samples 1 to 8 | 0.5 and 1 LSB | 0.18 and 0.37 LSB | tt samples 6 and 4 | 0.32 and 0.63 LSB, monotonic | S |
 | compliance at 1.62 V, pin 0.2 V to 1.0 V (project row) | 0.5 LSB | 0.31 LSB | ff, 105 C, 1.62 V | 0.19 LSB | X |
 | the same to 1.1 V at 1.62 V, stretch | 0.5 LSB | 0.70 LSB | fs, 105 C, 1.62 V | missed | X |
 | model, logic bench, reset test, flow | | | | not built | |
@@ -91,7 +91,8 @@ Runs:
   0.019 LSB), ff_hot was stopped. The first sign-off run of the drawn core gave 0.26 LSB
   at worst over 8 samples at the three corners with the first bleed (doc/layout.rst).
 - S: the linearity sweeps of the clean-clone CI run of commit 144702f that had finished when
-  this was written (tt samples 1 to 6 of 8); the other corners were still running.
+  this was written (the 8 tt samples); the other corners were still running, with no point
+  falling back to a transient operating point so far.
 - X: `make crossings` at commit eef3180 (doc/crossings.rst), nominal sample, while servo B
   still took NA as its reference; the copy stack it measures has not changed since.
 
