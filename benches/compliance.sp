@@ -22,7 +22,7 @@ rd9 vrs d9 1k
 
 xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
 
-* KLU without the direct Newton attempt; itl2=10 on top of it sent some points into a transient operating point
+* KLU without the direct Newton attempt; itl2=10 on top of it sent one code of the linearity sweep into a transient operating point
 .option klu noopiter
 .dc vpin 0.2 1.1 0.02
 .meas dc ihigh max i(vpin) from=0.2 to=1.0

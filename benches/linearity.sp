@@ -11,7 +11,8 @@ cpin pin 0 2p
 
 * The blocks of ikatrim_dac without the decoder: in DC its outputs sit at the rails, so the
 * switch inputs are driven from the code as it drives them, each through 100 ohm. The
-* decoder's own devices more than doubled the time of every gmin-stepped point. Rewire here
+* decoder's own devices more than doubled the time of every gmin-stepped point. The estimated
+* wire loads are left out, since they carry no DC current. Rewire here
 * when a block's ports change.
 vcode code 0 0
 .func bit(k) {floor((v(code)+0.5)/pow(2,k)) - 2*floor((v(code)+0.5)/pow(2,k+1))}

@@ -33,7 +33,7 @@ xa2 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58
 xa3 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa4 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VCP: an lvt diode at the cascodes' full-scale density, its source held by a divider
+* VCP: an lvt diode at the copy cascode's full-scale density, its source held by a divider
 * near 0.35 V below VDD at 1.62 V. The drop is a ratio of two resistors plus 0.08 V of
 * replica current, so it hardly moves with the resistor corner. A drop set by the replica
 * current alone fell to 0.27 V with low resistors and put the copy at the edge of saturation.
