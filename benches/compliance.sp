@@ -22,8 +22,18 @@ rd9 vrs d9 1k
 
 xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
 
-* KLU without the direct Newton attempt; itl2=10 on top of it sent one code of the linearity sweep into a transient operating point
-.option klu noopiter
+* ngspice reads the kit in HSPICE compatibility, and there it solves every point of a .dc
+* sweep as a new operating point, by gmin stepping from the start. With an event-driven
+* instance in the circuit it starts each point from the solution of the one before, and falls
+* back to gmin stepping only where that fails. This bridge on a grounded node is that
+* instance: it draws no current and drives nothing (design notes, Every DC point was a new
+* operating point). A point started from its neighbour stops as soon as a Newton step is
+* inside the tolerance, so reltol and vntol are tight, as in the linearity sweep. KLU, and
+* gmin stepping at once for the first point
+vzero zero 0 0
+azero [zero] [dzero] hold_bridge
+.model hold_bridge adc_bridge(in_low=0.5 in_high=1.0)
+.option klu noopiter reltol=1e-6 vntol=1e-10
 .dc vpin 0.2 1.1 0.02
 .meas dc ihigh max i(vpin) from=0.2 to=1.0
 .meas dc ilow min i(vpin) from=0.2 to=1.0

@@ -88,8 +88,18 @@ xcore na nb vdd vdd vdd vbn vcn
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13
 + 0 ikatrim_core
 
-* KLU without the operating-point iteration, the fast setting for this DC sweep
-.option klu noopiter
+* ngspice reads the kit in HSPICE compatibility, and there it solves every point of a .dc
+* sweep as a new operating point, by gmin stepping from the start. With an event-driven
+* instance in the circuit it starts each point from the solution of the one before, and falls
+* back to gmin stepping only where that fails. This bridge on a grounded node is that
+* instance: it draws no current and drives nothing (design notes, Every DC point was a new
+* operating point). A point started from its neighbour stops as soon as a Newton step is
+* inside the tolerance, so reltol and vntol are tight, as in the linearity sweep. KLU, and
+* gmin stepping at once for the first point
+vzero zero 0 0
+azero [zero] [dzero] hold_bridge
+.model hold_bridge adc_bridge(in_low=0.5 in_high=1.0)
+.option klu noopiter reltol=1e-6 vntol=1e-10
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,4 +1,5 @@
-ikatrim linearity: DC sweep of every code, switch inputs driven as the decoder drives them
+ikatrim linearity: DC sweep of every code through the whole DAC, decoder included
+.include ../spice/ikatrim_dac.spice
 
 * supply, references, pin held through 1 kohm to 0.9 V
 vdd vdd 0 {vdd}
@@ -9,83 +10,45 @@ vpin pinld 0 0.9
 rpin pin pinld 1k
 cpin pin 0 2p
 
-* The blocks of ikatrim_dac without the decoder: in DC its outputs sit at the rails, so the
-* switch inputs are driven from the code as it drives them, each through 100 ohm. The
-* decoder's own devices more than doubled the time of every gmin-stepped point. The estimated
-* wire loads are left out, since they carry no DC current. Rewire here
-* when a block's ports change.
+* code bits from one swept source, each through 1 kohm
 vcode code 0 0
 .func bit(k) {floor((v(code)+0.5)/pow(2,k)) - 2*floor((v(code)+0.5)/pow(2,k+1))}
-.func therm(j) {floor((v(code)+0.5)/128) > j ? 1 : 0}
-ba0 ua0 0 v={vdd}*(1 - bit(0))
-bb0 ub0 0 v={vdd}*bit(0)
-rsa0 ua0 sa0 100
-rsb0 ub0 sb0 100
-ba1 ua1 0 v={vdd}*(1 - bit(1))
-bb1 ub1 0 v={vdd}*bit(1)
-rsa1 ua1 sa1 100
-rsb1 ub1 sb1 100
-ba2 ua2 0 v={vdd}*(1 - bit(2))
-bb2 ub2 0 v={vdd}*bit(2)
-rsa2 ua2 sa2 100
-rsb2 ub2 sb2 100
-ba3 ua3 0 v={vdd}*(1 - bit(3))
-bb3 ub3 0 v={vdd}*bit(3)
-rsa3 ua3 sa3 100
-rsb3 ub3 sb3 100
-ba4 ua4 0 v={vdd}*(1 - bit(4))
-bb4 ub4 0 v={vdd}*bit(4)
-rsa4 ua4 sa4 100
-rsb4 ub4 sb4 100
-ba5 ua5 0 v={vdd}*(1 - bit(5))
-bb5 ub5 0 v={vdd}*bit(5)
-rsa5 ua5 sa5 100
-rsb5 ub5 sb5 100
-ba6 ua6 0 v={vdd}*(1 - bit(6))
-bb6 ub6 0 v={vdd}*bit(6)
-rsa6 ua6 sa6 100
-rsb6 ub6 sb6 100
-ba7 ua7 0 v={vdd}*(1 - therm(0))
-bb7 ub7 0 v={vdd}*therm(0)
-rsa7 ua7 sa7 100
-rsb7 ub7 sb7 100
-ba8 ua8 0 v={vdd}*(1 - therm(1))
-bb8 ub8 0 v={vdd}*therm(1)
-rsa8 ua8 sa8 100
-rsb8 ub8 sb8 100
-ba9 ua9 0 v={vdd}*(1 - therm(2))
-bb9 ub9 0 v={vdd}*therm(2)
-rsa9 ua9 sa9 100
-rsb9 ub9 sb9 100
-ba10 ua10 0 v={vdd}*(1 - therm(3))
-bb10 ub10 0 v={vdd}*therm(3)
-rsa10 ua10 sa10 100
-rsb10 ub10 sb10 100
-ba11 ua11 0 v={vdd}*(1 - therm(4))
-bb11 ub11 0 v={vdd}*therm(4)
-rsa11 ua11 sa11 100
-rsb11 ub11 sb11 100
-ba12 ua12 0 v={vdd}*(1 - therm(5))
-bb12 ub12 0 v={vdd}*therm(5)
-rsa12 ua12 sa12 100
-rsb12 ub12 sb12 100
-ba13 ua13 0 v={vdd}*(1 - therm(6))
-bb13 ub13 0 v={vdd}*therm(6)
-rsa13 ua13 sa13 100
-rsb13 ub13 sb13 100
+b0 s0 0 v={vdd}*bit(0)
+b1 s1 0 v={vdd}*bit(1)
+b2 s2 0 v={vdd}*bit(2)
+b3 s3 0 v={vdd}*bit(3)
+b4 s4 0 v={vdd}*bit(4)
+b5 s5 0 v={vdd}*bit(5)
+b6 s6 0 v={vdd}*bit(6)
+b7 s7 0 v={vdd}*bit(7)
+b8 s8 0 v={vdd}*bit(8)
+b9 s9 0 v={vdd}*bit(9)
+rd0 s0 d0 1k
+rd1 s1 d1 1k
+rd2 s2 d2 1k
+rd3 s3 d3 1k
+rd4 s4 d4 1k
+rd5 s5 d5 1k
+rd6 s6 d6 1k
+rd7 s7 d7 1k
+rd8 s8 d8 1k
+rd9 s9 d9 1k
 
-xcore na nb da db dc iref vcn
-+ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13
-+ 0 ikatrim_core
-xbias iref vcn vcp vba vbp vbs vbc vdd 0 ikatrim_bias
-xsa na vref ga vba vbs vbc vdd 0 ikatrim_servo
-xsb nb vref gb vba vbs vbc vdd 0 ikatrim_servo
-xmir ga gb vcp da db dc na nb na nb pin vdd ikatrim_mirror
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
 
-* Every point falls back to gmin stepping (design notes); KLU without the operating-point
-* iteration is the fastest setting that never fell through to a transient operating point
-.option klu noopiter
+* ngspice reads the kit in HSPICE compatibility, and there it solves every point of a .dc
+* sweep as a new operating point, by gmin stepping from the start. With an event-driven
+* instance in the circuit it starts each point from the solution of the one before, and falls
+* back to gmin stepping only where that fails. This bridge on a grounded node is that
+* instance: it draws no current and drives nothing (design notes, Every DC point was a new
+* operating point). A point started from its neighbour stops as soon as a Newton step is
+* inside the tolerance, so reltol and vntol are tight: at the defaults some codes stopped
+* short, up to 0.009 LSB from an operating point solved afresh at the same code. KLU, and
+* gmin stepping at once for the first point
+vzero zero 0 0
+azero [zero] [dzero] hold_bridge
+.model hold_bridge adc_bridge(in_low=0.5 in_high=1.0)
+.option klu noopiter reltol=1e-6 vntol=1e-10
 .control
 set num_threads=1
 set wr_singlescale

@@ -215,6 +215,8 @@ the ladder root drawing its current through 46.9 kohm. With 30 kohm, or with VBN
 fixed sources, Newton converges directly. The cause was not found. Limiting the direct Newton
 attempt to 10 iterations (itl2) halves the run time and changes no current by more than
 1e-14 A over 128 codes.
+The cause was found much later, and it is not the circuit (Every DC point was a new operating
+point, below).
 
 Servo pair in triode at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -339,6 +341,9 @@ replica's lvt diode had its body on its own source. With the loop closed, even t
 amplifiers, it failed again, with the steering switches at a few mV as the second review (S8)
 found. Neither is a fault of the circuit, so the sweeps keep gmin stepping and KLU, and the
 CI time is counted with it.
+This bisection read the symptom and missed the cause: ngspice's HSPICE compatibility starts
+every point afresh, whatever the circuit, and the cases that converged directly were those
+whose operating point Newton finds from scratch (next entries).
 
 Copy stack at the edge of saturation at 1.62 V and 105 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -429,3 +434,31 @@ with it) keeps the cascode on; top then read 0.27 to 0.31 % at tt, ss_cold and f
 settle bench never steps into an empty node, which is why it did not show this. The same
 change with 0.7 kohm in series with the Miller capacitor, in place of 1.2 kohm, lifted the
 worst phase margin at ss_cold from 60.8 to 69.1 degrees (servo_ac, nominal sample).
+
+Every DC point was a new operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One nfet diode fed from a current source went to gmin stepping at every point of a sweep of
+an unconnected source, so the circuit was not the cause. ngspice reads the kit in HSPICE
+compatibility (``ngbehavior=hsa``, which signoff sets for sky130), and in that mode its
+``.dc`` solves each point as a new operating point from the junctions' initial voltages; with
+``noopiter`` that is gmin stepping at once. Without the compatibility mode the same decks
+converged from the previous point, but that mode also reads the kit's binned models
+differently (W/nf binning), so it is not used. An event-driven instance in the circuit makes
+ngspice start each point from the one before and fall back to the operating point only where
+that fails. The DC-sweep decks (linearity, core_linearity, compliance) now hold one
+adc_bridge on a grounded node, which draws no current and drives nothing.
+
+A point started from its neighbour stops as soon as a Newton step is inside the tolerance.
+At the default reltol some codes stopped short: the whole DAC at tt, decoder included, read
+up to 8.7e-10 A (0.009 LSB) from an operating point solved afresh at the same code, on the
+codes below 128 with bit 0 low. With ``reltol=1e-6 vntol=1e-10`` every one of the 1024 codes
+at tt agrees with the old sweep, gmin stepping at every point, within 1.9e-13 A, and DNL and
+INL agree to seven digits (scratch runs of the linearity deck, schematic core, nominal
+sample). A full sweep of the whole DAC then takes 35 to 67 s at the three corners, from about
+18 minutes, and 75 s at ff_hot with the extracted core (``signoff sim signoff/ikatrim.toml
+linearity compliance --corner ff_hot --samples 0``: DNL 0.032 LSB, INL 0.29 LSB, compliance
+at 1.62 V 0.30 LSB). The decoder's devices are back in the linearity bench, which now sweeps
+ikatrim_dac itself; about 45 of the 1024 points still fall back to gmin stepping, where many
+switch drives change at once.
+
