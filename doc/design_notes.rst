@@ -118,8 +118,8 @@ The first stage runs at 3.2 uA a side with the fold sources at 6.4 uA and Gm nea
      - W 200 L 5, 1000 um2 each
      - 0.150
    * - fold sources, pfet_01v8_lvt, 0.3 V of degeneration
-     - W 40 L 15, 600 um2 each
-     - 0.130
+     - W 120 L 20, 2400 um2 each (first W 40 L 15, 600 um2: 0.130)
+     - 0.065
    * - their resistors, res_high_po
      - W 2.85 L 410
      - 0.052
@@ -131,14 +131,47 @@ The first stage runs at 3.2 uA a side with the fold sources at 6.4 uA and Gm nea
      - 0.046
    * - one servo, root sum of squares
      -
-     - 0.236
+     - 0.207 (0.236 with the first fold sources)
 
-Two servos give 0.33 mV sigma for NA - NB by this budget, 1.3 mV at 4 sigma against the
-specification's 1.5 mV. The offset bench over the 30 seeds of the offset_sigma row read
-0.418 mV at tt (``signoff sim signoff/ikatrim.toml offset``), above the row's 0.375 mV, so
-the budget above is about 25 % optimistic and the row stands in signoff/pending. With servo
-B referenced to NA the same seeds read 0.323 mV. The fold sources and the nfet mirror are the
-next places for area.
+Two servos give 0.29 mV sigma for NA - NB by this budget, 1.2 mV at 4 sigma against the
+specification's 1.5 mV. With the first fold sources the offset bench over the 30 seeds of the
+offset_sigma row read 0.418 mV at tt (``signoff sim signoff/ikatrim.toml offset``, extracted
+core), above the row's 0.375 mV; with servo B referenced to NA the same seeds had read
+0.323 mV. Each change below was run over the same 30 seeds, so each sample keeps its draw
+and the figures compare pair by pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change (both servos, and the VBS replica with the fold sources)
+     - sigma of NA - NB, mV
+   * - none, extracted core, as CI runs it
+     - 0.418
+   * - fold sources W 80 L 15
+     - 0.349
+   * - fold sources W 160 L 15
+     - 0.315
+   * - fold sources W 160 L 15 and their resistors W 5.7 L 820
+     - 0.301
+   * - fold sources W 120 L 20 (kept)
+     - 0.336
+   * - none, schematic core
+     - 0.298
+   * - fold sources W 80 L 15, schematic core
+     - 0.250
+   * - nfet mirror W 16 L 8, schematic core
+     - 0.296
+   * - nfet mirror resistors twice as long (0.3 V), schematic core
+     - 0.294
+
+The fold sources carried far more than the budget gave them, and the mirror far less. The
+same seed draws a different mismatch with the schematic core than with the extracted one,
+since the core's devices come first in the netlist and their number differs, so 0.298 and
+0.418 are two sets of 30 draws of the same circuit, not two circuits. Thirty samples leave the
+sigma uncertain by about 13 %, which is why the kept change leaves 10 % of margin on CI's own
+draws rather than less. W 120 L 20 keeps the fold sources' W/L near the first one's and adds
+less drain to the fold node than W 160 L 15 (servo_ac nominal: 67.2 degrees at worst at
+ff_hot, 69.4 at ss_cold; settle 1.27 us and 1.29 us).
 
 Failures met
 ------------

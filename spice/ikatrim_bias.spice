@@ -45,9 +45,9 @@ xsc VCP VCN SC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 
 xhc SC IREF SR VSS sky130_fd_pr__nfet_01v8 w=32 l=10 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 xhr SR VSS VSS sky130_fd_pr__res_high_po w=2.85 l=272.5
 
-* servo fold sources: replica of one source with its resistor, at 6.4 uA
+* servo fold sources: replica of one source with its resistor, at 6.4 uA, the same W and L
 xsr VDD SS VSS sky130_fd_pr__res_high_po w=2.85 l=410
-xsd VBS VBS SS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=15 nf=2 ad=5.8 as=11.6 pd=41.2 ps=82.3
+xsd VBS VBS SS VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 xs1 VBS VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2 VBS VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs3 VBS VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
