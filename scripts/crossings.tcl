@@ -38,6 +38,22 @@ proc crossings::figures {logs} {
     return $out
 }
 
+# Run folders of one bench at one corner, as label and folder pairs. A row with its own
+# settings (at = {vdd = 1.62}) runs in a folder named after the corner and the setting,
+# and its figures are labelled bench@setting.
+proc crossings::runs {spec bench corner} {
+    set out {}
+    foreach dir [lsort [glob -nocomplain -type d -directory [file join $spec $bench] *]] {
+        set tail [file tail $dir]
+        if {$tail eq $corner} {
+            lappend out $bench $dir
+        } elseif {[string first "${corner}_" $tail] == 0} {
+            lappend out "$bench@[string range $tail [string length $corner]+1 end]" $dir
+        }
+    }
+    return $out
+}
+
 # Long table: one line for each corner, bench and figure
 proc crossings::write_csv {file results} {
     set fh [open $file w]
@@ -65,7 +81,7 @@ proc crossings::write_markdown {file corners results} {
     puts $fh "| figure | [join $corners { | }] |"
     puts $fh "|---[string repeat {|---} [llength $corners]]|"
     foreach row $rows {
-        lassign [split $row .] bench name
+        regexp {^(.*)\.([^.]+)$} $row -> bench name
         set cells {}
         foreach corner $corners {
             if {[dict exists $results $corner $bench $name]} {
@@ -110,10 +126,13 @@ proc crossings::main {argv} {
         # A missed row is printed and does not stop the table; a bench without figures does.
         catch {exec signoff sim $config {*}$benches --corner $corner --samples 0 -j $cores --out $out >@ stdout 2>@ stderr}
         foreach bench $benches {
-            set run [file join $out spec $bench $corner]
-            set figures [figures [list [file join $run run.log] [file join $run post.log]]]
-            if {![dict size $figures]} { lappend missing "$bench at $corner" }
-            dict set results $corner $bench $figures
+            set runs [runs [file join $out spec] $bench $corner]
+            if {![llength $runs]} { lappend missing "$bench at $corner" }
+            foreach {label run} $runs {
+                set figures [figures [list [file join $run run.log] [file join $run post.log]]]
+                if {![dict size $figures]} { lappend missing "$label at $corner" }
+                dict set results $corner $label $figures
+            }
         }
     }
 

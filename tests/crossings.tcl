@@ -26,6 +26,23 @@ check figures_negative [dict get $figures offset_31_mv] -2.5e-01
 check figures_post [dict get $figures settle_worst_us] 2.5166
 check figures_missing_log [dict size [crossings::figures [list [file join $cases no_such.log]]]] 0
 
+# run folders of a bench at a corner, a row's own setting labelled after the bench
+set runs [crossings::runs [file join $cases spec] compliance fs_hot]
+check runs_labels [dict keys $runs] {compliance compliance@vdd_1.62}
+check runs_setting_folder [file tail [dict get $runs compliance@vdd_1.62]] fs_hot_vdd_1.62
+check runs_none [crossings::runs [file join $cases spec] compliance ss_hot] {}
+
+# the wide table keeps a setting with a dot in its label whole
+set results [dict create]
+foreach {label run} $runs {
+    dict set results fs_hot $label [crossings::figures [list [file join $run run.log]]]
+}
+set md [file join [file dirname $cases] .. .. build crossings_test.md]
+file mkdir [file dirname $md]
+crossings::write_markdown $md {fs_hot} $results
+set fh [open $md r]; set table [read $fh]; close $fh
+check markdown_setting_row [lindex [split [string trim $table] "\n"] end] {| compliance@vdd_1.62.fs_change_lsb | 0.33 |}
+
 # corners of the configuration itself, in order
 check corners_order [crossings::corners [file join $cases corners.toml]] {ff_hot_low_supply sf_cold}
 refused corners_none "no ??corner?? with a name" { crossings::corners [file join $cases no_corners.toml] }
