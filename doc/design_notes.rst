@@ -23,7 +23,10 @@ crossover sits near 0.5 MHz whatever the master's current (0.44 to 0.50 MHz at t
 over tt, ss_cold and ff_hot). The second pole is the master's
 gm over the gate line and node capacitance. It is lowest at the master's lowest current
 (keep-alive plus bleed, 29 uA), which is where the gate-line view reads its lowest margin. The
-first stage has no slow internal node: by hand estimate its fold nodes sit near 100 MHz and
+first stage has no slow internal node: by hand estimate its fold nodes sat near 100 MHz
+before the fold sources grew fourfold for the offset (their wider drains load the fold
+nodes more; that pole has not been estimated again, and the runs in the table below include
+it), and
 its nfet mirror near 3 MHz with a zero an octave above. Nothing inside the loop is a resistor above 200 kohm.
 
 The gate line gets 6.4 uA either way whatever its level, from about 0.3 V up to 0.5 V below
@@ -94,6 +97,10 @@ worst of both loops and the three codes):
      - 62 / 69
    * - bleed 3.6 uA, 0.7 kohm in series with the Miller capacitor
      - 73 / 70
+     - 69 / 73
+   * - fold sources W 120 L 20, for the offset (``signoff sim signoff/ikatrim.toml servo_ac
+       settle --corner ss_cold`` and ``ff_hot``, ``--samples 0``)
+     - 73 / 67
      - 69 / 73
 
 The master cascodes no longer share the copy cascode's geometry. They keep its W/L, so their
@@ -495,3 +502,17 @@ at 1.62 V 0.30 LSB). The decoder's devices are back in the linearity bench, whic
 ikatrim_dac itself; about 45 of the 1024 points still fall back to gmin stepping, where many
 switch drives change at once.
 
+
+Start-up slower with the larger fold sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the fold sources at W 120 L 20 the start-up at ss_cold went from 8.8 us to 11.9 us
+(``signoff sim signoff/ikatrim.toml top startup --corner ff_hot,ss_cold --samples 0``; ff_hot
+6.6 us). A scratch rerun of that deck with the bias lines written out shows why: VBS follows
+VDD up through its replica diode while nothing pulls it down, and comes down only once VBA is
+up, at about 5.4 us, through the replica leg's 6.4 uA into five gates of 2400 um2 (the four
+fold sources and the replica). It reaches 0.38 V near 14 us. Until then the fold sources are
+off, the first stages cannot pull the gate lines down, and NA sits near 0.33 V. On the way
+the pin passes its final 80.6 uA and peaks at 118 uA at 13.4 us, then settles. The design aim
+of 15 us and the start-up row's 20 us still hold; a faster VBS (more replica current, or a pull-down
+while VBA comes up) is left for a later change.

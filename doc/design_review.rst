@@ -153,15 +153,17 @@ by hand. Its findings and what was done:
      - serious
      - The rebuilt first stage keeps the lvt devices out of the signal path with degenerated
        sources; the budget with every device is in the design notes. Referencing servo B to
-       NA met the row (0.323 mV) but slowed every DC point 4.5 times at ff_hot and was taken
-       out. The row reads 0.418 mV and stands in signoff/pending.
+       NA met the row (0.323 mV) but was taken out. With 600 um2 fold sources the row read
+       0.418 mV; at W 120 L 20 (2400 um2) it reads 0.336 mV over the same 30 seeds.
      - the offset bench; the row offset_sigma (30 seeds at tt, 0.375 mV)
    * - S5
      - A 1.5 Mohm resistor inside the loop was simulated with its capacitance at its ends
        only.
      - serious
-     - The rebuilt loop has no resistor above 1.2 kohm in its path; the 47 kohm of servo
-       B's reference is outside both loops.
+     - The rebuilt loop has no resistor above 200 kohm in its path: the largest are the
+       degeneration resistors of the fold sources and of the first stage's nfet mirror,
+       about 46 kohm each, and 0.7 kohm is in series with the Miller capacitor. Both servos
+       take VREF directly.
      - servo_ac; the servo's netlist
    * - S6
      - The servo was one gain stage, a follower and a resistor.
@@ -179,12 +181,13 @@ by hand. Its findings and what was done:
    * - S8
      - Every point of a DC sweep fell back to gmin stepping.
      - performance
-     - ``.option klu noopiter`` in the DC-sweep decks. ``itl2=10`` on top of it once sent
-       one code of the rebuilt circuit into a transient
-       operating point; it is back in for time in the linearity deck, with 300 iterations for
-       each gmin step in place of 100. gmin stepping
-       remains at every point, so the linearity bench leaves the decoder's devices out and
-       drives the switch inputs from the code (design notes).
+     - The cause was ngspice's HSPICE compatibility, in which the kit is read: it solves each
+       ``.dc`` point as a new operating point, and ``noopiter`` made that gmin stepping at
+       once. One event-driven bridge in each DC-sweep deck makes ngspice start every point
+       from the one before, with ``reltol=1e-6 vntol=1e-10`` so that no point stops short.
+       All 1024 codes at tt agree with the sweep that solved each point afresh within
+       1.9e-13 A; a sweep of the whole DAC, decoder included again, takes about a minute
+       in place of about 18 (design notes, Every DC point was a new operating point).
      - the README's timing table; CI's own time
    * - S9
      - The PB half cell of the bias is in triode at sf and -20 C, so the servo current is

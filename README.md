@@ -130,21 +130,28 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 
 | bench | rows | how | one run |
 |---|---|---|---|
-| linearity | dnl, inl | DC sweep of all 1024 codes; the switch inputs are driven from the code as the decoder drives them, without its devices; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | about 18 min at tt with eight sweeps side by side |
-| core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | about 1 min |
-| compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | about 1 min |
-| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | about 1 min |
-| settle | settling, settling_steps | one transient, D9 through a standard-cell buffer: 256 to 768, 768 to 256, 287 to 799, 799 to 287; scripts/steps.tcl | about 3 min |
-| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through standard-cell buffers, 6 us each; scripts/transfer.tcl | about 2 min |
-| startup | startup | VDD ramps from zero in 5 us at code 768 | about 1 min |
-| offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | a few seconds |
+| linearity | dnl, inl | DC sweep of all 1024 codes through ikatrim_dac, decoder included, each point started from the one before; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | 50 to 125 s |
+| core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | under a minute |
+| compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | 3 to 6 s |
+| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 28 to 55 s |
+| settle | settling, settling_steps | one transient, D9 through a standard-cell buffer: 256 to 768, 768 to 256, 287 to 799, 799 to 287; scripts/steps.tcl | 108 to 131 s |
+| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through standard-cell buffers, 6 us each; scripts/transfer.tcl | 71 to 87 s |
+| startup | startup | VDD ramps from zero in 5 us at code 768 | 44 to 58 s |
+| offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 4 to 15 s a seed |
 
-The times are wall times of single runs on this machine with other runs beside them. Every
-point of the DC sweeps falls back to gmin stepping (design notes), and the 27 linearity
-sweeps dominate a sign-off run. In a clean-clone CI run of an earlier state of this circuit,
-eight linearity sweeps side by side each managed about one code a second, about 18 minutes a
-sweep, which puts a whole CI near an hour and a half on 8 cores by estimate. CI therefore
-misses its aim of 30 minutes, and that stands in signoff/pending.
+The times are wall times of single runs with one other run beside them, read from the run
+folders of `make crossings` (five crossings) and, for linearity, from `signoff sim
+signoff/ikatrim.toml linearity --corner ss_cold --samples 2 -j 2` and the same at ff_hot,
+with the extracted core. A sign-off of signoff/ikatrim.toml makes 27 linearity runs (each
+row's samples and the nominal one at three corners), 54 compliance runs, 15 each of
+servo_ac, settle, top and startup, and 31 offset runs: about 150 minutes of runs with the
+longest times above, about 75 minutes on 2 cores and 19 on 8, before the core's own
+configuration and the planted faults.
+
+ngspice reads the kit in HSPICE compatibility, where a `.dc` sweep solves every point as a new
+operating point by gmin stepping; each DC-sweep deck holds one event-driven bridge, which
+makes every point start from the one before (design notes, Every DC point was a new
+operating point). That took a linearity sweep from about 18 minutes to about a minute.
 
 ## Tools
 
