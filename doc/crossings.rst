@@ -7,12 +7,14 @@ ranges that the three sign-off corners do not reach. ``make crossings`` runs the
 signoff/crossings/ikatrim_crossings.toml, which includes signoff/ikatrim.toml and adds the
 corners, and writes build/crossings/figures.md. It is not part of CI.
 
-The figures below come from one ``make crossings`` in the working tree at commit eef3180 on
-2026-12-24. While it ran, the compliance sweep's step went from 10 mV to 20 mV (commit
-1f186de), and no circuit changed. The compliance figures are quoted from the run's log,
-because the table leaves them out (a gap of scripts/crossings.tcl, listed in
-signoff/pending). The compliance bench ran at 1.62 V at every crossing, the supply of the
-compliance rows that name one.
+The figures below come from one ``make crossings`` in the working tree at commit 5d9da89 on
+2026-12-24 (build/crossings/figures.md), with the fold sources at W 120 L 20 and both servos
+on VREF. The compliance bench ran at 1.62 V at every crossing, the supply of the compliance
+rows that name one; scripts/crossings.tcl labels those runs compliance@vdd_1.62. An earlier
+run, on the circuit with servo B referenced to NA, the 1.8 uA bleeds and 1.2 kohm with the
+Miller capacitor, missed the project's settling_steps row at ss, 105 C, 1.62 V, high
+resistors (2.14 us) and read a transfer error of 1.46 % at ss, -20 C, 1.98 V; neither
+happens on this circuit.
 
 .. list-table::
    :header-rows: 1
@@ -43,79 +45,74 @@ compliance rows that name one.
      - sf_cold
      - fs_hot
    * - transfer error, % of full scale (2)
-     - 0.35
-     - 1.46
+     - 0.34
+     - 0.24
      - 0.26
      - 0.30
      - 0.14
      - 0.43
    * - supply current at code 1023, mA
-     - 0.368
-     - 0.335
-     - 0.369
-     - 0.363
-     - 0.365
-     - 0.365
+     - 0.374
+     - 0.376
+     - 0.375
+     - 0.370
+     - 0.372
+     - 0.372
    * - phase margin, worst of both views, deg (60)
-     - 64.2
-     - 62.6
-     - 63.1
-     - 66.9
-     - 65.5
-     - 66.0
+     - 67.1
+     - 68.8
+     - 68.2
+     - 71.7
+     - 70.4
+     - 69.1
    * - settling 256 to 768, us (2)
-     - 1.43
-     - 1.41
-     - 1.08
-     - 1.89
-     - 1.25
-     - 1.66
+     - 1.28
+     - 1.27
+     - 0.97
+     - 1.71
+     - 1.13
+     - 1.47
    * - worst of the four settle steps, us (2)
-     - 1.66
-     - 1.58
-     - 1.23
-     - **2.14**
-     - 1.41
-     - 1.91
+     - 1.28
+     - 1.27
+     - 0.97
+     - 1.71
+     - 1.13
+     - 1.47
    * - start-up, us (20)
-     - 5.0
-     - 6.3
-     - 7.9
-     - 6.8
+     - 7.5
      - 9.4
-     - 5.4
+     - 9.7
+     - 9.6
+     - 11.7
+     - 7.9
    * - full-scale change 0.2 V to 1.0 V at 1.62 V, LSB (0.5)
-     - 0.31
+     - 0.30
      - 0.21
      - 0.22
-     - 0.27
+     - 0.28
      - 0.21
-     - 0.30
+     - 0.31
    * - the same to 1.1 V, LSB (stretch, 0.5)
-     - **0.69**
-     - 0.35
+     - **0.63**
      - 0.34
-     - **0.59**
      - 0.32
-     - **0.70**
+     - **0.60**
+     - 0.32
+     - **0.72**
    * - NA - NB at code 31, mV
-     - 0.26
+     - 0.15
+     - 0.04
+     - 0.08
      - 0.10
-     - 0.53
-     - 0.50
-     - 0.45
-     - 0.41
+     - 0.08
+     - 0.14
 
-Misses, in bold:
-
-- At ss, 105 C, 1.62 V with high resistors the 287 to 799 step settles in 2.14 us against the
-  2 us of the project's settling_steps row. Slow transistors and high temperature both lower
-  the first stage's transconductance and the master's, so the loop crosses lowest there
-  (0.34 to 0.36 MHz at the gate line against 0.46 to 0.50 MHz at tt). It is not mended yet and stands in
-  signoff/pending.
-- The compliance stretch (to 1.1 V on the pin at 1.62 V) misses at the hot crossings, as at
-  ff_hot. It is a stretch row and is printed only.
-
-The transfer error at ss, -20 C, 1.98 V with high resistors, 1.46 %, meets the 2 % of the
-function row but not the 1 % that the specification holds at tt alone. It is a gain error
-of the copy against master A at code 1023, larger than at any sign-off corner.
+Every figure above with a limit meets it at all six crossings, nominal sample, except one,
+in bold: is the compliance stretch to 1.1 V on the pin at 1.62 V, at the three hot
+crossings, as at ff_hot; it is a stretch row, printed only, and stands in signoff/pending
+with its figures. The worst settling, 1.71 us, is at ss, 105 C, 1.62 V with high resistors,
+where slow transistors and high temperature both lower the first stage's transconductance and
+the master's, so the loop crosses lowest there. The longest start-up, 11.7 us at sf, -20 C, is
+probably VBS coming down after VBA is up, as a rerun at ss_cold showed (design notes,
+Start-up slower with the larger fold sources); it was not traced at this crossing.
