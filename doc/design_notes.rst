@@ -501,6 +501,8 @@ linearity compliance --corner ff_hot --samples 0``: DNL 0.032 LSB, INL 0.29 LSB,
 at 1.62 V 0.30 LSB). The decoder's devices are back in the linearity bench, which now sweeps
 ikatrim_dac itself; about 45 of the 1024 points still fall back to gmin stepping, where many
 switch drives change at once.
+A clean-clone CI run of commit 51907d1 then took 1412 s on 8 cores, planted faults included,
+against about an hour and three quarters before.
 
 
 Start-up slower with the larger fold sources

@@ -187,7 +187,8 @@ by hand. Its findings and what was done:
        from the one before, with ``reltol=1e-6 vntol=1e-10`` so that no point stops short.
        All 1024 codes at tt agree with the sweep that solved each point afresh within
        1.9e-13 A; a sweep of the whole DAC, decoder included again, takes about a minute
-       in place of about 18 (design notes, Every DC point was a new operating point).
+       in place of about 18 (design notes, Every DC point was a new operating point). A
+       clean-clone CI run took 1412 s on 8 cores, planted faults included.
      - the README's timing table; CI's own time
    * - S9
      - The PB half cell of the bias is in triode at sf and -20 C, so the servo current is

@@ -56,48 +56,42 @@ their node with VREF.
 
 ## Results
 
-The figures come from the runs named below, all on 2026-12-24 in the working tree, with the
-core extracted from its layout and the other blocks as schematics with junction areas and
-estimated wire loads. Corners are tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot
-(ff, 1.98 V, 105 C, low resistors). Margin is the distance of the worst figure from its
-limit. The sign-off run on a clean clone of the last circuit had not finished when this was
-written, so the mismatch samples that the rows ask for are not in the table.
+The figures come from the runs named below, all on 2026-12-24, with the core extracted from
+its layout and the other blocks as schematics with junction areas and estimated wire loads
+(signoff's tables call this "on the schematic", because not every block is drawn). Corners are
+tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low
+resistors), each with the mismatch samples its row asks for. Margin is the distance of the
+worst sample from its limit.
 
 | row | limit | worst | where | margin | run |
 |---|---|---|---|---|---|
-| phase margin, both loops, both views, codes 0, 512, 1023 | 60 deg or more | 69.1 deg | ss_cold, node view, loop A, code 1023 | 9.1 deg | P |
-| settling, 256 to 768 | 2 us | 1.42 us | ff_hot | 0.58 us | F |
-| settling, worst of the four steps (project row) | 2 us | 1.42 us | ff_hot, 256 to 768 | 0.58 us | F |
-| start-up at code 768 | 20 us | 8.8 us | ss_cold | 11.2 us | F |
-| transfer error at tt | 1 % of full scale | 0.27 % | tt | 0.73 % | F |
-| transfer error | 2 % of full scale | 0.31 % | ff_hot | 1.69 % | F |
-| supply current at code 1023, tt | 0.7 mA | 0.374 mA | tt | 0.33 mA | F |
-| NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.418 mV | tt | missed by 0.043 mV | O |
-| DNL of the core alone, NA and NB held | 0.5 LSB | 0.020 LSB | tt | 0.48 LSB | C |
-| DNL and INL of the pin, whole DAC, tt samples 1 to 8 | 0.5 and 1 LSB | 0.18 and 0.37 LSB | tt samples 6 and 4 | 0.32 and 0.63 LSB, monotonic | S |
-| compliance at 1.62 V, pin 0.2 V to 1.0 V (project row) | 0.5 LSB | 0.31 LSB | ff, 105 C, 1.62 V | 0.19 LSB | X |
-| the same to 1.1 V at 1.62 V, stretch | 0.5 LSB | 0.70 LSB | fs, 105 C, 1.62 V | missed | X |
+| DNL of the pin, whole DAC, 8 samples | 0.5 LSB | 0.28 LSB | tt sample 3 | 0.22 LSB, monotonic in all 27 sweeps | R |
+| INL of the pin, 8 samples | 1 LSB | 0.73 LSB | ff_hot sample 8, code 448 | 0.27 LSB | R |
+| compliance, pin 0.2 V to 1.0 V, 8 samples | 0.5 LSB | 0.21 LSB | ss_cold sample 5 | 0.29 LSB | R |
+| compliance at 1.62 V (project row), 8 samples | 0.5 LSB | 0.31 LSB | ff_hot at 1.62 V, sample 5 | 0.19 LSB | R |
+| the same to 1.1 V, stretch, nominal sample | 0.5 LSB | 0.63 LSB | ff_hot at 1.62 V | missed, printed only | R |
+| phase margin, both loops, both views, codes 0, 512, 1023, 4 samples | 60 deg | 66.9 deg | ff_hot sample 2, gate view, loop B, code 1023 | 6.9 deg | R |
+| settling 256 to 768, 4 samples | 2 us | 1.32 us | ss_cold sample 4 | 0.68 us | R |
+| settling, worst of the four steps (project row), 4 samples | 2 us | 1.32 us | ss_cold sample 4, 256 to 768 | 0.68 us | R |
+| start-up at code 768, 4 samples | 20 us | 12.0 us | ss_cold sample 1 | 8.0 us | R |
+| transfer error at tt | 1 % of full scale | 0.27 % | tt | 0.73 % | R |
+| transfer error, 4 samples | 2 % of full scale | 1.15 % | ss_cold sample 4 | 0.85 % | R |
+| supply current at code 1023, tt | 0.7 mA | 0.375 mA | tt | 0.33 mA | R |
+| NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.336 mV | tt | 0.039 mV | R |
+| DNL of the core alone, NA and NB held, 8 samples | 0.5 LSB | 0.27 LSB | ff_hot sample 1 | 0.23 LSB | C |
+| every figure above at six crossings of the ranges, nominal sample | as above | all met but the stretch | doc/crossings.rst | | X |
 | model, logic bench, reset test, flow | | | | not built | |
 
 Runs:
 
-- P: `signoff sim signoff/ikatrim.toml servo_ac --corner tt,ss_cold,ff_hot --samples 0`,
-  commit 144702f.
-- F: `signoff sim signoff/ikatrim.toml settle top startup --corner tt,ss_cold,ff_hot
-  --samples 0`, commit 144702f.
-- O: `signoff sim signoff/ikatrim.toml offset`, the row's 30 seeds at tt, commit 144702f.
-- C: `signoff sim signoff/ikatrim_core.toml core_linearity --corner tt,ss_cold,ff_hot
-  --samples 0` at commit 46dc964 (bleed 1.8 uA); tt and ss_cold finished (0.020 and
-  0.019 LSB), ff_hot was stopped. The first sign-off run of the drawn core gave 0.26 LSB
-  at worst over 8 samples at the three corners with the first bleed (doc/layout.rst).
-- S: the linearity sweeps of the clean-clone CI run of commit 144702f that had finished when
-  this was written (the 8 tt samples); the other corners were still running, with no point
-  falling back to a transient operating point so far.
-- X: `make crossings` at commit eef3180 (doc/crossings.rst), nominal sample, while servo B
-  still took NA as its reference; the copy stack it measures has not changed since.
+- R: `signoff run signoff/ikatrim.toml` in `.ci/run` on a clean clone of commit 51907d1,
+  HOME empty; its spec check took 1225 s and the whole CI 1412 s on this machine's 8 cores.
+- C: `signoff run signoff/ikatrim_core.toml` in the same CI run: DRC and LVS clean, dnl_core
+  over 8 samples at the three corners.
+- X: `make crossings` at commit 5d9da89 (doc/crossings.rst).
 
-The core is 0.144 mm2 as drawn (ikatrim_core.area_um2; doc/layout.rst). The zero-code
-output is the bleed, 3.35 to 3.94 uA over the corners of run F. Every unmet row and every
+The core is 0.144 mm2 as drawn (ikatrim_core.area_um2 = 1.4428e+05 um2 in run C; doc/layout.rst). The zero-code
+output is the bleed, 3.16 to 4.15 uA over the 27 linearity sweeps of run R. Every unmet row and every
 part not built yet stands in signoff/pending with its reason, and doc/design_notes.rst has
 the attempts.
 
@@ -142,11 +136,13 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 The times are wall times of single runs with one other run beside them, read from the run
 folders of `make crossings` (five crossings) and, for linearity, from `signoff sim
 signoff/ikatrim.toml linearity --corner ss_cold --samples 2 -j 2` and the same at ff_hot,
-with the extracted core. A sign-off of signoff/ikatrim.toml makes 27 linearity runs (each
-row's samples and the nominal one at three corners), 54 compliance runs, 15 each of
-servo_ac, settle, top and startup, and 31 offset runs: about 150 minutes of runs with the
-longest times above, about 75 minutes on 2 cores and 19 on 8, before the core's own
-configuration and the planted faults.
+with the extracted core. In run R the sign-off of signoff/ikatrim.toml made 27 linearity
+runs, 51 compliance runs, 12 each of servo_ac, settle and startup, 13 of top and 30 of
+offset: about 140 minutes of runs with the longest times above, about 70 minutes on 2
+cores, and about 80 with the core's configuration (24 core_linearity runs of about 25 s,
+DRC, LVS) and the planted faults. Its spec check took 1225 s and the whole CI, the core's configuration and both
+planted faults included, 1412 s on 8 cores. The 2-core figure is an estimate from the table;
+CI has not been run on 2 cores.
 
 ngspice reads the kit in HSPICE compatibility, where a `.dc` sweep solves every point as a new
 operating point by gmin stepping; each DC-sweep deck holds one event-driven bridge, which
