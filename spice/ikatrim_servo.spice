@@ -14,10 +14,10 @@ xt2 S VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 xt3 S VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt4 S VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* fold sources, 6.4 uA each. 0.3 V on the resistors makes them resistor-matched, so the lvt
-* threshold spread hardly reaches the offset; 2400 um2 of gate for what is left, since with
-* 600 um2 they were the largest share of the offset (design notes). L 20 is the kit's longest
-* lvt bin. The wider drains and overlap at the fold node cost at most 2.7 degrees
+* fold sources, 6.4 uA each. 0.3 V on the resistors makes them mostly resistor-matched;
+* 2400 um2 of gate for the threshold spread that is left, which with 600 um2 was still the
+* largest share of the offset (design notes). L 20 is the kit's longest lvt bin. The wider
+* drains and overlap at the fold node cost 2.7 degrees at ff_hot, nominal sample
 xs1 FA VBS SA VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 xs2 FB VBS SB VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 xr1 VDD SA VSS sky130_fd_pr__res_high_po w=2.85 l=410
