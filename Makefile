@@ -20,10 +20,10 @@ layout-png: build/layout/ikatrim_core.gds
 	klayout -zz -rd gds=build/layout/ikatrim_core.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/ikatrim_core_layout.png -r layout/plot.py
 
 # the worst settle step (256 to 768 at ff_hot, nominal sample) with its nodes, for the
-# design notes: doc/plots/settle_256_768_ff_hot.png
+# design notes: doc/plots/settle_256_768_ss_cold.png
 plots: decode layout
-	signoff sim signoff/plots/ikatrim_plots.toml settle_nodes --corner ff_hot --samples 0 -j 1 --out build/plots
-	gnuplot -e "datafile='build/plots/spec/settle_nodes/ff_hot/settle_nodes.dat'; outfile='doc/plots/settle_256_768_ff_hot.png'; t0=1.5; t1=5.5; title='256 to 768 at ff\\_hot, nominal sample'" doc/plots/settle_step.gp
+	signoff sim signoff/plots/ikatrim_plots.toml settle_nodes --corner ss_cold --samples 0 -j 1 --out build/plots
+	gnuplot -e "datafile='build/plots/spec/settle_nodes/ss_cold/settle_nodes.dat'; outfile='doc/plots/settle_256_768_ss_cold.png'; t0=1.5; t1=5.5; title='256 to 768 at ss\\_cold, nominal sample'" doc/plots/settle_step.gp
 
 test: decode
 	tclsh tests/run.tcl

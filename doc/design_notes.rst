@@ -31,20 +31,20 @@ its nfet mirror near 3 MHz with a zero an octave above. Nothing inside the loop 
 
 The gate line gets 6.4 uA either way whatever its level, from about 0.3 V up to 0.5 V below
 VDD, so a step never waits on a slewing resistor. On the 256 to 768 step NA dips by about
-70 mV and the gate line moves in one stroke (figure below).
+50 mV at ss_cold and the gate line moves in one stroke (figure below).
 
 Both servos compare their node with VREF. Referencing servo B to NA instead, so that only
 its offset reaches the ladder, met the offset row but made every point of the DC sweeps 4.5
 times slower at ff_hot (see the failure entries), and was taken out.
 
-.. image:: plots/settle_256_768_ff_hot.png
+.. image:: plots/settle_256_768_ss_cold.png
    :width: 70%
 
-The 256 to 768 step at ff_hot, the worst of the four settle steps (nominal sample,
-``make plots`` at commit 46dc964, with the bleeds and series resistor before their last
-change; not drawn again since). NA dips by about 70 mV and is back within a microsecond, while the
-gate lines move in one stroke. NB rises as the code's share leaves it and servo B pulls it
-back, and that excursion reaches the pin through the ladder as the small overshoot.
+The 256 to 768 step at ss_cold, the corner where the worst settling sample of the sign-off
+run lies (nominal sample, ``make plots`` at commit 19e676e). NA dips by about 50 mV and is
+back within a microsecond, while the gate lines move in one stroke. NB rises by about 50 mV
+as the code's share leaves it and servo B pulls it back, and that excursion reaches the pin
+through the ladder as the overshoot of about 3.5 uA, which decays with the servo nodes.
 
 Two loop views
 --------------

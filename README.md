@@ -108,7 +108,7 @@ On a fresh machine, from the repository's root:
 | `make top` | builds the decoder and runs the whole circuit at tt; prints the pin current at each loaded code (i0 to i1023, in A) and the supply current |
 | `make layout` | draws ikatrim_core in Magic from the kit's device generators and writes build/layout/ikatrim_core.gds |
 | `make crossings` | runs top, servo_ac, settle, startup, compliance and offset once at the six crossings of signoff/crossings/ikatrim_crossings.toml, two cores, and writes build/crossings/figures.md |
-| `make plots` | the worst settle step with its servo nodes and gate lines, doc/plots/settle_256_768_ff_hot.png (needs gnuplot) |
+| `make plots` | the worst settle step with its servo nodes and gate lines, doc/plots/settle_256_768_ss_cold.png (needs gnuplot) |
 | `make check` | what CI runs: installs what is missing, builds everything, runs `tclsh tests/run.tcl` and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `tclsh tests/run.tcl` alone runs the project's own tests (the decoder's benches, the
