@@ -381,9 +381,9 @@ replica's lvt diode had its body on its own source. With the loop closed, even t
 amplifiers, it failed again, with the steering switches at a few mV as the second review (S8)
 found. Neither is a fault of the circuit, so the sweeps keep gmin stepping and KLU, and the
 CI time is counted with it.
-This bisection read the symptom and missed the cause: ngspice's HSPICE compatibility starts
-every point afresh, whatever the circuit, and the cases that converged directly were those
-whose operating point Newton finds from scratch (next entries).
+This bisection read the symptom and missed the cause: in ngspice's HSPICE compatibility every
+point starts afresh, whatever the circuit (Every DC point was a new operating point). Why some
+reduced cases seemed to continue without gmin stepping was not looked into again.
 
 Copy stack at the edge of saturation at 1.62 V and 105 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -494,7 +494,7 @@ At the default reltol some codes stopped short: the whole DAC at tt, decoder inc
 up to 8.7e-10 A (0.009 LSB) from an operating point solved afresh at the same code, on the
 codes below 128 with bit 0 low. With ``reltol=1e-6 vntol=1e-10`` every one of the 1024 codes
 at tt agrees with the old sweep, gmin stepping at every point, within 1.9e-13 A, and DNL and
-INL agree to seven digits (scratch runs of the linearity deck, schematic core, nominal
+INL agree to six digits (scratch runs of the linearity deck, schematic core, nominal
 sample). A full sweep of the whole DAC then takes 35 to 67 s at the three corners, from about
 18 minutes, and 75 s at ff_hot with the extracted core (``signoff sim signoff/ikatrim.toml
 linearity compliance --corner ff_hot --samples 0``: DNL 0.032 LSB, INL 0.29 LSB, compliance
