@@ -86,6 +86,8 @@ Runs:
 
 - R: `signoff run signoff/ikatrim.toml` in `.ci/run` on a clean clone of commit 51907d1,
   HOME empty; its spec check took 1225 s and the whole CI 1412 s on this machine's 8 cores.
+  A second clean-clone CI run, of commit 813c752 (only docs, comments and the plots target
+  changed since), passed with the same figures in 1554 s.
 - C: `signoff run signoff/ikatrim_core.toml` in the same CI run: DRC and LVS clean, dnl_core
   over 8 samples at the three corners.
 - X: `make crossings` at commit 5d9da89 (doc/crossings.rst).
