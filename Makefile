@@ -19,7 +19,7 @@ build/layout/ikatrim_core.gds: layout/ikatrim_core.tcl
 layout-png: build/layout/ikatrim_core.gds
 	klayout -zz -rd gds=build/layout/ikatrim_core.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/ikatrim_core_layout.png -r layout/plot.py
 
-# the worst settle step (256 to 768 at ff_hot, nominal sample) with its nodes, for the
+# the worst settle step (256 to 768 at ss_cold, nominal sample) with its nodes, for the
 # design notes: doc/plots/settle_256_768_ss_cold.png
 plots: decode layout
 	signoff sim signoff/plots/ikatrim_plots.toml settle_nodes --corner ss_cold --samples 0 -j 1 --out build/plots
