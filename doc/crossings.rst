@@ -109,7 +109,7 @@ happens on this circuit.
      - 0.14
 
 Every figure above with a limit meets it at all six crossings, nominal sample, except one,
-in bold: is the compliance stretch to 1.1 V on the pin at 1.62 V, at the three hot
+in bold: the compliance stretch to 1.1 V on the pin at 1.62 V, at the three hot
 crossings, as at ff_hot; it is a stretch row, printed only, and stands in signoff/pending
 with its figures. The worst settling, 1.71 us, is at ss, 105 C, 1.62 V with high resistors,
 where slow transistors and high temperature both lower the first stage's transconductance and

@@ -41,7 +41,7 @@ times slower at ff_hot (see the failure entries), and was taken out.
    :width: 70%
 
 The 256 to 768 step at ss_cold, the corner where the worst settling sample of the sign-off
-run lies (nominal sample, ``make plots`` at commit 19e676e). NA dips by about 50 mV and is
+run lies (nominal sample, ``make plots`` at commit b00a34d). NA dips by about 50 mV and is
 back within a microsecond, while the gate lines move in one stroke. NB rises by about 50 mV
 as the code's share leaves it and servo B pulls it back, and that excursion reaches the pin
 through the ladder as the overshoot of about 3.5 uA, which decays with the servo nodes.

@@ -162,7 +162,7 @@ by hand. Its findings and what was done:
      - serious
      - The rebuilt loop has no resistor above 200 kohm in its path: the largest are the
        degeneration resistors of the fold sources and of the first stage's nfet mirror,
-       about 46 kohm each, and 0.7 kohm is in series with the Miller capacitor. Both servos
+       about 47 kohm each at tt, and 0.7 kohm is in series with the Miller capacitor. Both servos
        take VREF directly.
      - servo_ac; the servo's netlist
    * - S6
