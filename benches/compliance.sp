@@ -20,7 +20,7 @@ rd7 vrs d7 1k
 rd8 vrs d8 1k
 rd9 vrs d9 1k
 
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_converter
 
 * ngspice reads the kit in HSPICE compatibility, and there it solves every point of a .dc
 * sweep as a new operating point, by gmin stepping from the start. With an event-driven

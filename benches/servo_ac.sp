@@ -33,7 +33,7 @@ rd7 s7 d7 1k
 rd8 s8 d8 1k
 rd9 s9 d9 1k
 
-* The blocks wired as in ikatrim_dac, except that each servo's output reaches the master's
+* The blocks wired as in ikatrim_converter, except that each servo's output reaches the master's
 * gate line (gam, gbm) and each master's cascode drain (nam, nbm) reaches its servo node
 * through a probe below. Rewire here when a block's ports change.
 xdec d0 d1 d2 d3 d4 d5 d6 d7 d8 d9

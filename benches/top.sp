@@ -1,4 +1,4 @@
-ikatrim top: the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023, 6 us each
+ikatrim top: the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each
 .include ../spice/ikatrim_dac.spice
 
 vdd vdd 0 {vdd}
@@ -10,46 +10,63 @@ vpin pinld 0 0.9
 rpin pin pinld 1k
 cpin pin 0 2p
 
-* code sequence, each bit through a buffer of the standard cells
-vc0 s0 0 pwl(0 0 6u 0 6.0001u {vdd} 12u {vdd} 12.0001u 0 18u 0 18.0001u {vdd} 24u {vdd} 24.0001u 0 36u 0 36.0001u {vdd})
-vc1 s1 0 pwl(0 0 18u 0 18.0001u {vdd} 24u {vdd} 24.0001u 0 36u 0 36.0001u {vdd})
-vc2 s2 0 pwl(0 0 18u 0 18.0001u {vdd} 24u {vdd} 24.0001u 0 36u 0 36.0001u {vdd})
-vc3 s3 0 pwl(0 0 18u 0 18.0001u {vdd} 24u {vdd} 24.0001u 0 36u 0 36.0001u {vdd})
-vc4 s4 0 pwl(0 0 18u 0 18.0001u {vdd} 24u {vdd} 24.0001u 0 36u 0 36.0001u {vdd})
-vc5 s5 0 pwl(0 0 18u 0 18.0001u {vdd} 24u {vdd} 24.0001u 0 36u 0 36.0001u {vdd})
-vc6 s6 0 pwl(0 0 18u 0 18.0001u {vdd} 24u {vdd} 24.0001u 0 36u 0 36.0001u {vdd})
-vc7 s7 0 pwl(0 0 18u 0 18.0001u {vdd} 24u {vdd} 24.0001u 0 36u 0 36.0001u {vdd})
-vc8 s8 0 pwl(0 0 12u 0 12.0001u {vdd} 24u {vdd} 24.0001u 0 30u 0 30.0001u {vdd})
-vc9 s9 0 pwl(0 0 24u 0 24.0001u {vdd})
-xb0 s0 0 0 vrs vrs d0 sky130_fd_sc_hd__buf_2
-xb1 s1 0 0 vrs vrs d1 sky130_fd_sc_hd__buf_2
-xb2 s2 0 0 vrs vrs d2 sky130_fd_sc_hd__buf_2
-xb3 s3 0 0 vrs vrs d3 sky130_fd_sc_hd__buf_2
-xb4 s4 0 0 vrs vrs d4 sky130_fd_sc_hd__buf_2
-xb5 s5 0 0 vrs vrs d5 sky130_fd_sc_hd__buf_2
-xb6 s6 0 0 vrs vrs d6 sky130_fd_sc_hd__buf_2
-xb7 s7 0 0 vrs vrs d7 sky130_fd_sc_hd__buf_2
-xb8 s8 0 0 vrs vrs d8 sky130_fd_sc_hd__buf_2
-xb9 s9 0 0 vrs vrs d9 sky130_fd_sc_hd__buf_2
+* register interface, each line through a buffer of the standard cells
+* A code is loaded every 3 us from 1 us. D and LOAD move on the falling clock edge half a
+* cycle ahead, and the clock edge before the loading one finds LOAD low.
+vreset sreset 0 pwl(0 0 50n 0 50.1n {vdd})
+vload sload 0 pwl(0 0
++ 995n 0 995.1n {vdd} 1005n {vdd} 1005.1n 0
++ 3995n 0 3995.1n {vdd} 4005n {vdd} 4005.1n 0
++ 6995n 0 6995.1n {vdd} 7005n {vdd} 7005.1n 0
++ 9995n 0 9995.1n {vdd} 10005n {vdd} 10005.1n 0
++ 12995n 0 12995.1n {vdd} 13005n {vdd} 13005.1n 0
++ 15995n 0 15995.1n {vdd} 16005n {vdd} 16005.1n 0
++ 18995n 0 18995.1n {vdd} 19005n {vdd} 19005.1n 0)
+vclk sclk 0 pwl(0 0
++ 990n 0 990.1n {vdd} 995n {vdd} 995.1n 0 1000n 0 1000.1n {vdd} 1005n {vdd} 1005.1n 0
++ 3990n 0 3990.1n {vdd} 3995n {vdd} 3995.1n 0 4000n 0 4000.1n {vdd} 4005n {vdd} 4005.1n 0
++ 6990n 0 6990.1n {vdd} 6995n {vdd} 6995.1n 0 7000n 0 7000.1n {vdd} 7005n {vdd} 7005.1n 0
++ 9990n 0 9990.1n {vdd} 9995n {vdd} 9995.1n 0 10000n 0 10000.1n {vdd} 10005n {vdd} 10005.1n 0
++ 12990n 0 12990.1n {vdd} 12995n {vdd} 12995.1n 0 13000n 0 13000.1n {vdd} 13005n {vdd} 13005.1n 0
++ 15990n 0 15990.1n {vdd} 15995n {vdd} 15995.1n 0 16000n 0 16000.1n {vdd} 16005n {vdd} 16005.1n 0
++ 18990n 0 18990.1n {vdd} 18995n {vdd} 18995.1n 0 19000n 0 19000.1n {vdd} 19005n {vdd} 19005.1n 0)
 
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_dac
+* code sequence 0, 1, 256, 511, 512, 768, 1023
+vd0 s0 0 pwl(0 0 3995n 0 3995.1n {vdd} 6995n {vdd} 6995.1n 0 9995n 0 9995.1n {vdd} 12995n {vdd} 12995.1n 0 18995n 0 18995.1n {vdd})
+vd1 s1 0 pwl(0 0 9995n 0 9995.1n {vdd} 12995n {vdd} 12995.1n 0 18995n 0 18995.1n {vdd})
+vd8 s8 0 pwl(0 0 6995n 0 6995.1n {vdd} 12995n {vdd} 12995.1n 0 15995n 0 15995.1n {vdd})
+vd9 s9 0 pwl(0 0 12995n 0 12995.1n {vdd})
+xbufreset sreset 0 0 vrs vrs rst_n sky130_fd_sc_hd__buf_2
+xbufload sload 0 0 vrs vrs load sky130_fd_sc_hd__buf_2
+xbufclk sclk 0 0 vrs vrs clk sky130_fd_sc_hd__buf_2
+xbuf0 s0 0 0 vrs vrs d0 sky130_fd_sc_hd__buf_2
+xbuf1 s1 0 0 vrs vrs d1 sky130_fd_sc_hd__buf_2
+xbuf2 s1 0 0 vrs vrs d2 sky130_fd_sc_hd__buf_2
+xbuf3 s1 0 0 vrs vrs d3 sky130_fd_sc_hd__buf_2
+xbuf4 s1 0 0 vrs vrs d4 sky130_fd_sc_hd__buf_2
+xbuf5 s1 0 0 vrs vrs d5 sky130_fd_sc_hd__buf_2
+xbuf6 s1 0 0 vrs vrs d6 sky130_fd_sc_hd__buf_2
+xbuf7 s1 0 0 vrs vrs d7 sky130_fd_sc_hd__buf_2
+xbuf8 s8 0 0 vrs vrs d8 sky130_fd_sc_hd__buf_2
+xbuf9 s9 0 0 vrs vrs d9 sky130_fd_sc_hd__buf_2
 
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 42u
+tran 10n 22u 0 50n
 
-* the last microsecond of each code
-meas tran i0 avg i(vpin) from=5u to=6u
-meas tran i1 avg i(vpin) from=11u to=12u
-meas tran i256 avg i(vpin) from=17u to=18u
-meas tran i511 avg i(vpin) from=23u to=24u
-meas tran i512 avg i(vpin) from=29u to=30u
-meas tran i768 avg i(vpin) from=35u to=36u
-meas tran i1023 avg i(vpin) from=41u to=42u
-meas tran idd avg i(vdd) from=41u to=42u
+* the last microsecond of each code, up to the next loading edge
+meas tran i0 avg i(vpin) from=3u to=4u
+meas tran i1 avg i(vpin) from=6u to=7u
+meas tran i256 avg i(vpin) from=9u to=10u
+meas tran i511 avg i(vpin) from=12u to=13u
+meas tran i512 avg i(vpin) from=15u to=16u
+meas tran i768 avg i(vpin) from=18u to=19u
+meas tran i1023 avg i(vpin) from=21u to=22u
+meas tran idd avg i(vdd) from=21u to=22u
 let idd_ma = -idd*1e3
 print idd_ma
 * the values go through variables because a new plot cannot see the old one's vectors

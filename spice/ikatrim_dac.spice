@@ -1,6 +1,7 @@
-* ikatrim_dac: top level, wires the blocks
+* ikatrim_dac: top level, the code register ahead of the converter
 
-.subckt ikatrim_dac IOUT IREF VREF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 VDD VSS
+* converter: decoder and analog blocks, driven by the register's code
+.subckt ikatrim_converter IOUT IREF VREF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 VDD VSS
 xdec D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + SA0 SA1 SA2 SA3 SA4 SA5 SA6 SA7 SA8 SA9 SA10 SA11 SA12 SA13
 + SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 SB8 SB9 SB10 SB11 SB12 SB13
@@ -28,4 +29,13 @@ cwda DA VSS 30f
 cwdb DB VSS 30f
 cwdc DC VSS 30f
 cwout IOUT VSS 50f
+.ends ikatrim_converter
+
+.subckt ikatrim_dac IOUT IREF VREF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 CLK LOAD RST_N VDD VSS
+xconv IOUT IREF VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 VDD VSS
++ ikatrim_converter
+* The register comes after the converter, so the analog devices draw the same mismatch
+* for a seed here as in a deck that drives the converter alone (linearity, model)
+xctrl CLK RST_N LOAD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 VDD VSS ikatrim_ctrl
 .ends ikatrim_dac

@@ -1,10 +1,8 @@
 #!/usr/bin/env tclsh
-# Decoder tests, run from anywhere with tclsh tests/decode.tcl
+# Decoder and code register tests, run from anywhere with tclsh tests/decode.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set build $root/build/decode
-set netlist $build/ikatrim_decode
-set bench $root/tests/decode/tb_ikatrim_decode.sv
+set build $root/build/logic
 set passed 0
 set failed 0
 
@@ -36,17 +34,34 @@ proc run {args} {
     return [list [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}] $output]
 }
 
-# Icarus run of the bench against the given sources
-proc bench {name sources {defines {}}} {
-    global build bench
+# Blocks: SPICE ports as name, width and direction, their bench and its summary
+set blocks {
+    ikatrim_decode {
+        ports {D 10 input SW_A_N 14 output SW_B_N 14 output}
+        bench tb_ikatrim_decode.sv
+        summary "decode: 1024 passed, 0 failed"
+    }
+    ikatrim_ctrl {
+        ports {CLK 1 input RST_N 1 input LOAD 1 input D 10 input CODE 10 output}
+        bench tb_ikatrim_ctrl.sv
+        summary "ctrl: 4001 passed, 0 failed"
+    }
+}
+
+# Icarus run of a block's bench against the given sources
+proc bench {block name sources {defines {}}} {
+    global build blocks root
+    set bench $root/tests/decode/[dict get $blocks $block bench]
+    set summary [dict get $blocks $block summary]
     lassign [run iverilog -g2012 {*}$defines -o $build/$name.vvp {*}$sources $bench] status output
     if {$status != 0} {
         return "iverilog failed: [lindex [split $output \n] 0]"
     }
     lassign [run vvp -n $build/$name.vvp] status output
-    set summary [lindex [regexp -all -inline -line {^decode: .*$} $output] end]
-    if {$status != 0 || $summary ne "decode: 1024 passed, 0 failed"} {
-        return "exit $status, [expr {$summary eq "" ? "no summary" : $summary}]"
+    set prefix [lindex [split $summary :] 0]
+    set printed [lindex [regexp -all -inline -line "^$prefix: .*\$" $output] end]
+    if {$status != 0 || $printed ne $summary} {
+        return "exit $status, [expr {$printed eq "" ? "no summary" : $printed}]"
     }
     return ""
 }
@@ -70,22 +85,37 @@ proc kit_cells {kit} {
     return [list $pins $outputs]
 }
 
-proc expected_ports {} {
-    set ports {}
-    for {set i 0} {$i < 10} {incr i} {lappend ports D$i}
-    foreach group {SW_A_N SW_B_N} {
-        for {set i 0} {$i < 14} {incr i} {lappend ports $group$i}
+# SPICE port names of a port list, with buses split as the synthesis names
+# them (D[3] is D3) and the supplies last
+proc spice_ports {ports} {
+    set names {}
+    foreach {name width direction} $ports {
+        if {$width == 1} {
+            lappend names $name
+        } else {
+            for {set i 0} {$i < $width} {incr i} {lappend names $name$i}
+        }
     }
-    return [concat $ports VDD VSS]
+    return [concat $names VDD VSS]
+}
+
+proc spice_directions {ports} {
+    set directions [dict create]
+    foreach {name width direction} $ports {
+        foreach port [lrange [spice_ports [list $name $width $direction]] 0 end-2] {
+            dict set directions $port $direction
+        }
+    }
+    return $directions
 }
 
 # SPICE netlist check, returns the instances or raises the reason
-proc check_spice {file pins outputs} {
+proc check_spice {file block ports pins outputs} {
     set text [slurp $file]
     if {![regexp -nocase {^\*[^\n]*generated} $text]} {
         error "first line does not say the netlist is generated"
     }
-    set ports {}
+    set spice_ports {}
     set instances {}
     set state before
     foreach line [split [regsub -all {\n\+} $text { }] \n] {
@@ -96,10 +126,10 @@ proc check_spice {file pins outputs} {
             if {$state ne "before"} {
                 error "second subcircuit [lindex $line 1], cell definitions must not be included"
             }
-            if {[lindex $line 1] ne "ikatrim_decode"} {
-                error "subcircuit is [lindex $line 1], not ikatrim_decode"
+            if {[lindex $line 1] ne $block} {
+                error "subcircuit is [lindex $line 1], not $block"
             }
-            set ports [lrange $line 2 end]
+            set spice_ports [lrange $line 2 end]
             set state inside
         } elseif {$word eq ".ends" && $state eq "inside"} {
             set state after
@@ -110,11 +140,13 @@ proc check_spice {file pins outputs} {
         }
     }
     if {$state ne "after"} {
-        error "no complete .subckt ikatrim_decode ... .ends"
+        error "no complete .subckt $block ... .ends"
     }
-    if {$ports ne [expected_ports]} {
-        error "port list is not D0..D9 SW_A_N0..13 SW_B_N0..13 VDD VSS"
+    set expected [spice_ports $ports]
+    if {$spice_ports ne $expected} {
+        error "port list is not $expected"
     }
+    set directions [spice_directions $ports]
 
     set drivers [dict create]
     set loads [dict create]
@@ -140,16 +172,17 @@ proc check_spice {file pins outputs} {
             }
         }
     }
-    foreach port [expected_ports] {
+    dict for {port direction} $directions {
         set count [llength [expr {[dict exists $drivers $port] ? [dict get $drivers $port] : {}}]]
-        if {[string match D* $port] && $count != 0} {
+        if {$direction eq "input" && $count != 0} {
             error "input $port is driven by a cell"
-        } elseif {[string match SW_* $port] && $count != 1} {
+        } elseif {$direction eq "output" && $count != 1} {
             error "output $port has $count cell drivers"
         }
     }
     dict for {node names} $loads {
-        if {![string match D* $node] && ![dict exists $drivers $node]} {
+        if {!([dict exists $directions $node] && [dict get $directions $node] eq "input")
+                && ![dict exists $drivers $node]} {
             error "net $node has no driver"
         }
     }
@@ -161,20 +194,36 @@ proc check_spice {file pins outputs} {
     return $instances
 }
 
-# Verilog twin of the SPICE netlist for the kit models
-proc spice_to_verilog {instances pins file} {
-    set lines {"module ikatrim_decode(input [9:0] D, output [13:0] SW_A_N, SW_B_N);"}
+# Verilog twin of the SPICE netlist for the kit models. Scalar ports keep
+# their name as the net, and each bus bit is tied to its SPICE net.
+proc spice_to_verilog {instances block ports pins file} {
+    set declarations {}
+    set scalars {}
+    set assigns {}
+    foreach {name width direction} $ports {
+        if {$width == 1} {
+            lappend declarations "$direction $name"
+            lappend scalars $name
+            continue
+        }
+        lappend declarations "$direction \[[expr {$width - 1}]:0\] $name"
+        for {set i 0} {$i < $width} {incr i} {
+            if {$direction eq "input"} {
+                lappend assigns "  assign $name$i = $name\[$i\];"
+            } else {
+                lappend assigns "  assign $name\[$i\] = $name$i;"
+            }
+        }
+    }
+    set lines [list "module $block\([join $declarations {, }]\);"]
     set nets [dict create]
     foreach {name type nodes} $instances {
         foreach node $nodes {dict set nets $node 1}
     }
     foreach node [dict keys $nets] {
-        if {$node ni {VDD VSS}} {lappend lines "  wire $node;"}
+        if {$node ni [concat VDD VSS $scalars]} {lappend lines "  wire $node;"}
     }
-    for {set i 0} {$i < 10} {incr i} {lappend lines "  assign D$i = D\[$i\];"}
-    for {set i 0} {$i < 14} {incr i} {
-        lappend lines "  assign SW_A_N\[$i\] = SW_A_N$i;" "  assign SW_B_N\[$i\] = SW_B_N$i;"
-    }
+    lappend lines {*}$assigns
     foreach {name type nodes} $instances {
         set connections {}
         foreach pin [dict get $pins $type] node $nodes {
@@ -188,25 +237,30 @@ proc spice_to_verilog {instances pins file} {
     close $out
 }
 
-# Synthesis, when the netlist is missing or older than its sources
+# Synthesis, when a netlist is missing or older than its sources
 if {![info exists env(PDK_ROOT)]} {
     report setup "PDK_ROOT is not set"
     puts "decode: $passed passed, $failed failed"
     exit 1
 }
 set kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-set sources [list $root/rtl/ikatrim_decode.sv $root/scripts/synth_decode.tcl $root/scripts/spice_from_json.tcl]
+set script $root/scripts/synth_logic.tcl
+set sources [list $root/rtl/ikatrim_decode.sv $root/rtl/ikatrim_ctrl.sv $script \
+    $root/scripts/spice_from_json.tcl]
 set stale 0
-foreach output [list $netlist.v $netlist.spice] {
-    foreach source $sources {
-        if {![file exists $output] || ![file exists $source] || [file mtime $source] > [file mtime $output]} {
-            set stale 1
+foreach block [dict keys $blocks] {
+    foreach output [list $build/$block.v $build/$block.spice] {
+        foreach source $sources {
+            if {![file exists $output] || ![file exists $source]
+                    || [file mtime $source] > [file mtime $output]} {
+                set stale 1
+            }
         }
     }
 }
 if {$stale} {
     set env(TMPDIR) /tmp
-    lassign [run yosys -q -c $root/scripts/synth_decode.tcl] status output
+    lassign [run yosys -q -c $script] status output
     set error [lindex [regexp -inline -line {^.*ERROR.*$} $output] 0]
     report synth [expr {$status == 0 ? "" : "yosys exit $status, $error"}]
 } else {
@@ -214,27 +268,32 @@ if {$stale} {
 }
 file mkdir $build
 
-# Benches
-report rtl [bench rtl [list $root/rtl/ikatrim_decode.sv]]
+# Benches of the RTL, the gate netlist and the SPICE netlist's twin
 set models [list $kit/verilog/primitives.v $kit/verilog/sky130_fd_sc_hd.v]
-report gate [bench gate [concat $models $netlist.v] {-DFUNCTIONAL -DUNIT_DELAY=#1}]
-
-# SPICE netlist
+set gate_defines {-DFUNCTIONAL -DUNIT_DELAY=#1}
 lassign [kit_cells $kit] pins outputs
-if {[catch {check_spice $netlist.spice $pins $outputs} instances]} {
-    report spice $instances
-    report spice_function "netlist did not pass the check"
-} else {
-    report spice ""
-    spice_to_verilog $instances $pins $build/ikatrim_decode_spice.v
-    report spice_function [bench spice [concat $models $build/ikatrim_decode_spice.v] {-DFUNCTIONAL -DUNIT_DELAY=#1}]
+foreach block [dict keys $blocks] {
+    set short [lindex [split $block _] end]
+    set ports [dict get $blocks $block ports]
+    report ${short}_rtl [bench $block ${short}_rtl [list $root/rtl/$block.sv]]
+    report ${short}_gate [bench $block ${short}_gate [concat $models $build/$block.v] $gate_defines]
+    if {[catch {check_spice $build/$block.spice $block $ports $pins $outputs} instances]} {
+        report ${short}_spice $instances
+        report ${short}_spice_function "netlist did not pass the check"
+    } else {
+        report ${short}_spice ""
+        spice_to_verilog $instances $block $ports $pins $build/${block}_spice.v
+        report ${short}_spice_function [bench $block ${short}_spice \
+            [concat $models $build/${block}_spice.v] $gate_defines]
+    }
 }
 
 # Checker must reject a wrong port order
 set bad $root/tests/cases/decode_bad_ports.spice
 if {![file exists $bad]} {
     report spice_bad_ports "$bad is missing"
-} elseif {![catch {check_spice $bad $pins $outputs} reason]} {
+} elseif {![catch {check_spice $bad ikatrim_decode [dict get $blocks ikatrim_decode ports] \
+        $pins $outputs} reason]} {
     report spice_bad_ports "checker accepted it"
 } elseif {![string match "port list*" $reason]} {
     report spice_bad_ports "rejected for another reason: $reason"
