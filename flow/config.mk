@@ -1,0 +1,38 @@
+# ikatrim_logic on sky130hd, for the stock OpenROAD-flow-scripts Makefile
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
+KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = ikatrim_logic
+export DESIGN_NICKNAME = ikatrim_logic
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(RTL_DIR)/ikatrim_logic.sv $(RTL_DIR)/ikatrim_ctrl.sv $(RTL_DIR)/ikatrim_decode.sv
+export SDC_FILE = $(FLOW_DIR)/ikatrim_logic.sdc
+
+# The SDC is read again after the tree, when SDC_FILE is no longer set
+export IKATRIM_SDC = $(SDC_FILE)
+
+# Corners, the kit's slowest and fastest Liberty over the supply and temperature range
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Branch drivers, and input buffers in place of the delay cell that buffer_ports picks
+export SYNTH_KEEP_MODULES = ikatrim_decode_drive
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_drivers.tcl
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.6
+
+# Timing repair after the tree, with port budgets from its mean arrival
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/repair_after_tree.tcl
+export HOLD_SLACK_MARGIN = 0.05
+
+# Slack by corner
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
