@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png plots test top flow records signoff crossings check clean
+.PHONY: all logic layout layout-png plots datasheet-plots test top flow records signoff crossings check clean
 
 all: logic
 
@@ -24,6 +24,37 @@ layout-png: build/layout/ikatrim_core.gds
 plots: logic layout
 	signoff sim signoff/plots/ikatrim_plots.toml settle_nodes --corner ss_cold --samples 0 -j 1 --out build/plots
 	gnuplot -e "datafile='build/plots/spec/settle_nodes/ss_cold/settle_nodes.dat'; outfile='doc/plots/settle_256_768_ss_cold.png'; t0=1.5; t1=5.5; title='256 to 768 at ss\\_cold, nominal sample'" doc/plots/settle_step.gp
+
+# curves for the datasheet, nominal sample, into doc/plots (needs gnuplot): transfer, DNL and
+# INL from the model bench at three corners, compliance at ff_hot at its own and the lowest
+# supply, both servo loops at ff_hot and the pin's noise at tt
+DATASHEET := build/datasheet
+DATASHEET_SIM := signoff sim signoff/plots/ikatrim_plots.toml
+DATASHEET_CORNERS := tt ss_cold ff_hot
+
+datasheet-plots: logic layout
+	for corner in $(DATASHEET_CORNERS); do \
+		$(DATASHEET_SIM) model --corner $$corner --samples 0 -j 1 --out $(DATASHEET)/model_$$corner || exit 1; \
+	done
+	$(DATASHEET_SIM) compliance_curve --corner ff_hot --samples 0 -j 1 --out $(DATASHEET)/compliance
+	$(DATASHEET_SIM) compliance_curve --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out $(DATASHEET)/compliance_low
+	$(DATASHEET_SIM) servo_ac --corner ff_hot --samples 0 -j 1 --out $(DATASHEET)/servo_ac
+	$(DATASHEET_SIM) noise --corner tt --samples 0 -j 1 --out $(DATASHEET)/noise
+	mkdir -p $(DATASHEET)/tables
+	for corner in $(DATASHEET_CORNERS); do \
+		run=$(DATASHEET)/model_$$corner/spec/model/$$corner; \
+		tclsh scripts/plot_tables.tcl linearity --model $$run/model.txt --sweep $$run/linearity.dat \
+			--out $(DATASHEET)/tables/linearity_$$corner.dat > $(DATASHEET)/tables/linearity_$$corner.gp || exit 1; \
+		gnuplot -e "datafile='$(DATASHEET)/tables/linearity_$$corner.dat'; figures='$(DATASHEET)/tables/linearity_$$corner.gp'; outfile='doc/plots/linearity_$$corner.png'; corner='$$corner'" doc/plots/linearity.gp || exit 1; \
+	done
+	gnuplot -e "datafile='$(DATASHEET)/tables/linearity_tt.dat'; outfile='doc/plots/transfer_tt.png'; corner='tt'" doc/plots/transfer.gp
+	gnuplot -e "datafile='$(DATASHEET)/compliance/spec/compliance_curve/ff_hot/compliance_curve.dat'; lowfile='$(DATASHEET)/compliance_low/spec/compliance_curve/ff_hot_vdd_1.62/compliance_curve.dat'; vdd='1.98'; lowvdd='1.62'; outfile='doc/plots/compliance_ff_hot.png'; corner='ff_hot'" doc/plots/compliance.gp
+	for code in 0 1023; do for loop in a b; do \
+		tclsh scripts/plot_tables.tcl loopgain --label gate_$$loop$$code --out $(DATASHEET)/tables/loop_g$$loop$$code.dat \
+			$(DATASHEET)/servo_ac/spec/servo_ac/ff_hot/loop_g$$loop$$code.dat || exit 1; \
+	done; done > $(DATASHEET)/tables/loopgain.gp
+	gnuplot -e "dir='$(DATASHEET)/tables'; figures='$(DATASHEET)/tables/loopgain.gp'; outfile='doc/plots/loopgain_ff_hot.png'; corner='ff_hot'" doc/plots/loopgain.gp
+	gnuplot -e "datafile='$(DATASHEET)/noise/spec/noise/tt/noise.dat'; outfile='doc/plots/noise_tt.png'; corner='tt'" doc/plots/noise.gp
 
 test: logic
 	tclsh tests/run.tcl

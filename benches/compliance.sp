@@ -35,10 +35,14 @@ azero [zero] [dzero] hold_bridge
 .model hold_bridge adc_bridge(in_low=0.5 in_high=1.0)
 .option klu noopiter reltol=1e-6 vntol=1e-10
 .dc vpin 0.2 1.1 0.02
-.meas dc ihigh max i(vpin) from=0.2 to=1.0
-.meas dc ilow min i(vpin) from=0.2 to=1.0
-.meas dc ihigh11 max i(vpin) from=0.2 to=1.1
-.meas dc ilow11 min i(vpin) from=0.2 to=1.1
+
+* The sweep's points drift a rounding error above their nominal voltages, so a window that
+* ends on 1.0 V or 1.1 V loses its last point, where the current falls fastest. Each window
+* ends 10 mV past it
+.meas dc ihigh max i(vpin) from=0.2 to=1.01
+.meas dc ilow min i(vpin) from=0.2 to=1.01
+.meas dc ihigh11 max i(vpin) from=0.2 to=1.11
+.meas dc ilow11 min i(vpin) from=0.2 to=1.11
 .meas dc ifs find i(vpin) at=1.0
 .meas dc fs_ua param='ifs*1e6'
 .meas dc fs_change_lsb param='(ihigh-ilow)/100n'
