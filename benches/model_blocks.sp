@@ -6,8 +6,8 @@ iref vdd iref {iref}
 vrefs vrefs 0 {vref}
 rref vrefs vref 1k
 
-* pin held through 1 kohm to 0.9 V, and to 1.0 V at code 1023 for the copy's output
-* conductance
+* pin held through 1 kohm to 0.9 V, and moved over its range at code 1023 for the copy's
+* output conductance
 vpin pinld 0 0.9
 rpin pin pinld 1k
 cpin pin 0 2p
@@ -94,10 +94,11 @@ alter vdelta dc = 2m
 dc vindex 0 63 1
 wrdata model_shifted.dat v(code) v(pin) i(vma) i(vmb) i(vpin) v(nam) v(nbm) v(vref)
 
-* the pin 0.1 V higher at code 1023, for the copy's output conductance
+* the pin at about 0.2 V and 1.0 V at code 1023, across the range the specification gives it,
+* for the copy's output conductance
 alter vdelta dc = 0
 alter vindex dc = 79
-dc vpin 0.9 1.0 0.1
+dc vpin 0.094 0.894 0.8
 wrdata model_pin.dat v(code) v(pin) i(vma) i(vmb) i(vpin) v(nam) v(nbm) v(vref)
 .endc
 .end

@@ -10,6 +10,10 @@ vpin pinld 0 0.9
 rpin pin pinld 1k
 cpin pin 0 2p
 
+* The DAC comes ahead of the buffers below, so a seed draws the same mismatch in its
+* devices as in the linearity and model benches
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
+
 * register interface, each line through a buffer of the standard cells
 * Codes are loaded at 0.2 us (256), 2 us (768), 5.5 us (256), 9 us (287), 12.5 us (799) and
 * 16 us (287). D and LOAD move on the falling clock edge half a cycle ahead, and the clock
@@ -45,8 +49,6 @@ xbuf0 s0 0 0 vrs vrs d0 sky130_fd_sc_hd__buf_2
 rd5 d5 0 1k
 rd6 d6 0 1k
 rd7 d7 0 1k
-
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
 
 .control
 set num_threads=1

@@ -10,6 +10,10 @@ vpin pinld 0 0.9
 rpin pin pinld 1k
 cpin pin 0 2p
 
+* The DAC comes ahead of the buffers below, so a seed draws the same mismatch in its
+* devices as in the linearity and model benches
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
+
 * register interface, each line through a buffer of the standard cells
 * RST_N is released as VDD passes 90 % (5.5 us) and 768 is taken on the first clock edge,
 * at 5.51 us. D and LOAD move half a cycle ahead, and one more edge with LOAD low follows.
@@ -30,8 +34,6 @@ rd4 d4 0 1k
 rd5 d5 0 1k
 rd6 d6 0 1k
 rd7 d7 0 1k
-
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
 
 .control
 set num_threads=1

@@ -10,6 +10,10 @@ vpin pinld 0 0.9
 rpin pin pinld 1k
 cpin pin 0 2p
 
+* The DAC comes ahead of the buffers below, so a seed draws the same mismatch in its
+* devices as in the linearity and model benches
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
+
 * register interface, each line through a buffer of the standard cells
 * A code is loaded every 3 us from 1 us. D and LOAD move on the falling clock edge half a
 * cycle ahead, and the clock edge before the loading one finds LOAD low.
@@ -49,8 +53,6 @@ xbuf6 s1 0 0 vrs vrs d6 sky130_fd_sc_hd__buf_2
 xbuf7 s1 0 0 vrs vrs d7 sky130_fd_sc_hd__buf_2
 xbuf8 s8 0 0 vrs vrs d8 sky130_fd_sc_hd__buf_2
 xbuf9 s9 0 0 vrs vrs d9 sky130_fd_sc_hd__buf_2
-
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
 
 .control
 set num_threads=1

@@ -13,9 +13,11 @@ export SDC_FILE = $(FLOW_DIR)/ikatrim_logic.sdc
 # The SDC is read again after the tree, when SDC_FILE is no longer set
 export IKATRIM_SDC = $(SDC_FILE)
 
-# Corners, the kit's slowest and fastest Liberty over the supply and temperature range
+# Corners. At 1.60 V the ss cells are slower cold than hot on this logic (setup slack
+# 2.03 ns at -40 C against 2.42 ns at 100 C, routed, 5 % derate), and the ff cells are
+# fastest cold at 1.95 V
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Branch drivers, and input buffers in place of the delay cell that buffer_ports picks

@@ -1,7 +1,7 @@
 # Branch drivers
-# Each branch's inverter and buffer stay as synthesised, so both gates of a pair
-# switch through one stage from the same net. Without dont_touch the placer's
-# remove_buffers drops the buffers and leaves the pair one stage apart.
+# Each branch keeps its inverter and buffer, so both gates of a pair switch through
+# one cell from the same net (the flow may size them). Without dont_touch the
+# placer's remove_buffers drops the buffers and leaves the pair one stage apart.
 set kept 0
 foreach instance [[ord::get_db_block] getInsts] {
     if {[string match {decode.g_drive*} [$instance getName]]} {

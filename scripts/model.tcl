@@ -74,14 +74,14 @@ proc model::rows {tab names} {
 }
 
 # One point for each code of a sweep of the blocks bench: code -> dict of its
-# columns, the last point of a code where the sweep holds it (the pin's sweep).
-# A code that a sweep visits twice must otherwise give the same point.
-proc model::points {tab {last 0}} {
+# columns, or with all set, code -> list of every point at that code (the pin's
+# sweep). A code that a sweep visits twice must otherwise give the same point.
+proc model::points {tab {all 0}} {
     set out [dict create]
     foreach row [rows $tab {v(code) v(pin) i(vma) i(vmb) i(vpin) v(nam) v(nbm) v(vref)}] {
         set code [measure::code_of [dict get $row v(code)]]
-        if {$last} {
-            dict set out $code $row
+        if {$all} {
+            dict lappend out $code $row
             continue
         }
         if {[dict exists $out $code]} {
@@ -158,11 +158,16 @@ proc model::parameters {held_tab shifted_tab pin_tab} {
     }
 
     # The mirror at its points, in order of node A's current. The copy's output
-    # conductance is measured at the top code and taken in proportion to the
-    # current below it, as a drain conductance goes.
-    set dv [expr {[at $pin 1023 v(pin)] - [at $held 1023 v(pin)]}]
-    if {$dv < 0.05} { measure::fail "code 1023: the pin moved by only $dv V" }
-    set g_top [expr {([at $pin 1023 i(vpin)] - [at $held 1023 i(vpin)]) / $dv}]
+    # conductance is the chord from about 0.2 V to 1.0 V on the pin at the top
+    # code, and taken in proportion to the current below it, as a drain
+    # conductance goes.
+    if {![dict exists $pin 1023]} { measure::fail "code 1023 is missing from the pin's sweep" }
+    set ends [lsort -real -index 0 [lmap row [dict get $pin 1023] {list [dict get $row v(pin)] [dict get $row i(vpin)]}]]
+    if {[llength $ends] != 2} { measure::fail "code 1023: [llength $ends] pin points, 2 expected" }
+    lassign $ends low high
+    set dv [expr {[lindex $high 0] - [lindex $low 0]}]
+    if {$dv < 0.5} { measure::fail "code 1023: the pin moved by only $dv V" }
+    set g_top [expr {([lindex $high 1] - [lindex $low 1]) / $dv}]
     set i_top [at $held 1023 i(vma)]
     set order {}
     foreach code {0 16 32 64 128 192 256 384 512 640 768 896 1023} {
@@ -272,6 +277,7 @@ proc model::main {argv} {
     set a [dict get $parameters t_node_a]
     dict set out mirror_ratio [expr {([dict get $t $last] - [dict get $t 0]) / ([dict get $a $last] - [dict get $a 0])}]
     dict set out output_resistance_mohm [expr {-1e-6 / [dict get $parameters t_gout $last]}]
+    dict set out compliance_lsb [expr {-[dict get $parameters t_gout $last] * 0.8 / $lsb}]
     dict set out offset_a_mv [expr {[dict get $parameters t_off_a $last] * 1e3}]
     dict set out offset_b_mv [expr {[dict get $parameters t_off_b 0] * 1e3}]
     set units 0.0

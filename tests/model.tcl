@@ -73,8 +73,12 @@ proc blocks_tables {folder {twice_differs 0}} {
             set i_a [node_a $code [expr {$v_a - $v_b}]]
             if {$twice_differs && $code == 512 && $index > 70} { set i_a [expr {$i_a + 1e-9}] }
             set i_b [expr {$::zero_b - ($i_a - $::zero_a)}]
-            set i_pin [expr {0.99 * $i_a + 1e-8 - 40e-9 * 0.1 * $pinhi * $i_a / 106e-6}]
-            set v_pin [expr {0.9 + 0.1 * $pinhi + 1e3 * $i_pin}]
+            if {$name eq "pin"} {
+                set v_pin [expr {0.2 + 0.8 * $pinhi}]
+            } else {
+                set v_pin [expr {0.9 + 1e3 * (0.99 * $i_a + 1e-8)}]
+            }
+            set i_pin [expr {0.99 * $i_a + 1e-8 - 40e-9 * ($v_pin - 0.9) / 0.1 * $i_a / 106e-6}]
             puts $fh [format " %d %d %.12e %.12e %.12e %.12e %.12e %.12e 1.0" \
                 $index $code $v_pin $i_a $i_b $i_pin $v_a $v_b]
             incr index
@@ -113,8 +117,8 @@ near g_ladder_t3 [dict get $p g_ladder 63] 0.5e-6 1e-12
 set points [dict size [dict get $p t_node_a]]
 near transfer_points $points 13 0
 near transfer_first [dict get $p t_node_a 0] $zero_a 1e-15
-near transfer_last_pin [dict get $p t_pin 12] [expr {0.99 * [node_a 1023 0.3e-3] + 1e-8}] 1e-15
-near gout_top [dict get $p t_gout 12] [expr {-40e-9 * [node_a 1023 0.3e-3] / 106e-6}] 1e-11
+near transfer_last_pin [dict get $p t_pin 12] [expr {0.99 * [node_a 1023 0.3e-3] + 1e-8 - 40e-9 * 10 * [node_a 1023 0.3e-3] / 106e-6 * 1e3 * (0.99 * [node_a 1023 0.3e-3] + 1e-8)}] 1e-15
+near gout_top [dict get $p t_gout 12] [expr {-40e-9 / 0.1 * [node_a 1023 0.3e-3] / 106e-6}] 1e-15
 near offset_a [dict get $p t_off_a 5] 0.1e-3 1e-9
 near offset_b [dict get $p t_off_b 5] -0.2e-3 1e-9
 
