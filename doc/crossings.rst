@@ -116,3 +116,9 @@ where slow transistors and high temperature both lower the first stage's transco
 the master's, so the loop crosses lowest there. The longest start-up, 11.7 us at sf, -20 C, is
 probably VBS coming down after VBA is up, as a rerun at ss_cold showed (design notes,
 Start-up slower with the larger fold sources); it was not traced at this crossing.
+
+The compliance figures in this table were read with windows that ended on 1.0 V and 1.1 V
+and so left out the sweep's last point (design notes, Compliance windows lost their last
+point). They are low: the spreads to 1.0 V by up to about 0.03 LSB, and the stretch figures
+to 1.1 V by up to about 0.16 LSB (0.785 LSB in place of 0.628 at ff_hot, 1.62 V). The
+crossings have not been run again since that fix.

@@ -180,6 +180,88 @@ draws rather than less. W 120 L 20 keeps the fold sources' W/L near the first on
 less drain to the fold node than W 160 L 15 (servo_ac nominal: 67.2 degrees at worst at
 ff_hot, 69.4 at ss_cold; settle 1.27 us and 1.29 us).
 
+Code register
+-------------
+
+The code goes through ikatrim_ctrl, ten resettable flip-flops (sky130_fd_sc_hd__dfrtp_1)
+behind hold muxes, before the decoder. A code on D is taken on a rising edge of CLK while
+LOAD is high, and RST_N low clears the register to code 0 at once, clock or no clock. Every
+switch of the array therefore moves once, a decoder delay after one clock edge, and never
+while D is being driven. The clock may stop between loads; the benches run it for two cycles
+around each load, and D and LOAD move on the falling edge half a cycle ahead.
+
+RST_N should be released while LOAD is low. Each flip-flop's mux then feeds back its own 0,
+so a release that falls close to a clock edge still leaves code 0, and the flow need not
+time the reset's removal. With LOAD high, a release within the flip-flop's removal window
+could take D on that edge or on the next one. The logic bench releases the reset with LOAD
+both low and high, on and off an edge, and checks the code after the following load.
+
+At power-up the register is held in reset while VDD ramps. Below about 0.8 V of VDD the
+reset cannot pull every code net fully low (CODE8 and CODE9 drifted up to 0.45 V in the
+start-up bench at ss_cold, with the buffers in front at half of VDD), but by then the bias is
+still off and the pin carries at most 2.6 uA. From 3.5 us on every code net sits at 0 V
+(``signoff sim signoff/ikatrim.toml startup --corner ss_cold --samples 0``, with the nets
+written out in a scratch copy of the deck).
+
+The stock OpenROAD flow places and routes register and decoder in a 43 um square with 70
+cells (scripts/flow.tcl). The switch drives leave it as ports, so the flow sees them as
+outputs with 4 ns of output delay and a 70 fF load, about the largest steering gate and its
+wire. D and LOAD come with 6 ns of input delay, from a register of the digital block on the
+same clock. The worst slack after detailed routing is the fast corner's hold, 0.32 ns; setup
+at the slow corner has 2.4 ns.
+
+Real-number model
+-----------------
+
+model/ikatrim.sv models the whole DAC, register and decoder included, as the circuit sums
+its currents. With a code in the register, node A draws
+
+    i_A = i_zero_A + sum of i_k over the branches k steered to NA + (V_NA - V_NB) * G(S)
+
+where i_zero_A is node A's current at code 0 (the bleed), i_k each branch's current, and
+G(S) the conductance through the R-2R ladder between the set S of legs on NA and the legs
+and termination on NB. The ladder is fed by a current source, so a difference between the
+two nodes only moves current from one set of legs to the other; G(S) is the sum of g_kj over
+k in S and j outside it. V_NA and V_NB are VREF plus each servo's offset at its node's
+current. The pin then carries
+
+    i_pin = T(i_A) + g_out(i_A) * (V_pin - V_T(i_A))
+
+where T is the mirror's transfer, copy against node A's current (master A carries KA more),
+taken at 13 points from 3.6 uA to 106 uA and joined by cubic Hermite segments, because the
+copy's threshold mismatch bends it with the square root of the current; V_T is the pin
+voltage at which each point was taken and g_out the copy stack's output conductance.
+
+Every parameter is measured in place in one deck, benches/model_blocks.sp, which wires the
+converter's blocks in their own order with an ammeter between each master's cascode and the
+core's servo node, so a seed draws the same mismatch as in the linearity sweep:
+
+- i_k from node A's current at the codes that put one leg, the middle branch, or one more
+  thermometer unit on NA, less the ladder term at that code;
+- g_kj from the change of node A's current when servo B's reference is 2 mV lower, at each
+  leg alone and each pair of legs (g_kj is half of G(k) + G(j) - G(k and j));
+- T, V_T and both offsets at codes 0, 16, 32, 64, 128, 192, 256, 384, 512, 640, 768, 896
+  and 1023;
+- g_out from the pin current at code 1023 with the load's source at 0.9 V and 1.0 V, taken
+  below that in proportion to the current, as a drain conductance goes.
+
+The command bench ``model`` (scripts/model.tcl) runs that deck, writes the parameters, runs
+the model over every code in Icarus with the pin's load solved as in the sweep, then runs
+the linearity deck at the same corner and seed and prints the largest difference. Before
+CI, scratch runs of the bench gave 0.0027 LSB at tt (nominal sample), 0.0048 and 0.0088 LSB
+at ss_cold (samples 1 and 2) and 0.0043 to 0.0054 LSB at ff_hot (samples 1 to 3), each
+worst near code 960 to 990; the model's DNL and INL agree with the sweep's within 0.003 LSB
+(``signoff sim signoff/ikatrim.toml model --corner C --samples N``). In CI's run of commit
+1f37301 the worst of the 24 samples was 0.013 LSB, at ss_cold sample 4.
+The figures that the bench prints besides, such as ``mirror_ratio`` and
+``output_resistance_mohm``, are the model's parameters. The planted fault that rounds the
+copy's length to 1.6 um moves mirror_ratio from 0.997 to 0.981 at tt and the transfer error
+from 0.27 % to 1.89 %, and the model follows it (0.0013 LSB).
+
+The model is static: it holds no settling, glitches or noise, and the register in it is
+the RTL. ``make records`` uses it for what CI cannot run, the linearity of 100 seeds at each
+corner (doc/linearity_records.rst).
+
 Failures met
 ------------
 
@@ -518,3 +600,70 @@ off, the first stages cannot pull the gate lines down, and NA sits near 0.33 V. 
 the pin passes its final 80.6 uA and peaks at 118 uA at 13.4 us, then settles. The design aim
 of 15 us and the start-up row's 20 us still hold; a faster VBS (more replica current, or a pull-down
 while VBA comes up) is left for a later change.
+
+
+Servo nodes held by sources never converged
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first block bench for the model held the core's NA and NB with voltage sources and left
+the mirror and servos on nodes of their own. Under ``ngbehavior=hsa`` its first operating
+point failed every time: gmin stepping, source stepping and the transient operating point
+all gave up, with a singular matrix at a unit's source node. Without the compatibility mode
+the same deck converged, but signoff reads the kit in that mode. Loading the mirror's nodes
+with 20 kohm so that both servos closed their loops did not help. The branch currents are
+now measured in the closed loops, as the DAC runs, and the ladder's conductances by moving
+servo B's reference by 2 mV instead of the node itself.
+
+A fallback that failed
+~~~~~~~~~~~~~~~~~~~~~~
+
+The block bench first walked its codes one bit a step, the ladder codes in Gray order, so
+that each point would start close to the one before. At tt that worked once ``itl1=1000``
+gave every gmin step more Newton iterations (at the default 100 a fallback failed at 128 to
+384). At ff_hot it did not: samples 1 and 2 stopped at codes 1 and 51, where the point
+started from its neighbour, gmin stepping, source stepping and the transient operating
+point all failed. The same walk with plain voltage sources in place of the controlled ones
+stopped at codes 56 and 768 of sample 1, and an operating point solved afresh at each of
+those two codes failed as well. A nested sweep had failed at tt already. The codes now go
+in rising order, as in the linearity sweep, whose fallbacks had never failed in CI: 80 codes
+held, the 64 ladder codes again with servo B's reference 2 mV lower, and code 1023 with the
+pin's source at 1.0 V. At ff_hot sample 1 that took 34 s with 12 fallbacks, all of which
+recovered, and the bench then passed at ff_hot with three samples. The linearity sweep keeps
+Gray order, which took a sweep at tt from 83 s to 51 s with every current equal within
+1e-12 A, and it passed at ss_cold with two samples and at ff_hot with four (``signoff sim
+signoff/ikatrim.toml linearity --corner C --samples N``). Both decks now set ``itl1=1000``.
+
+Icarus reads a string wrongly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In Icarus 13 ``$fscanf`` with ``%s`` into a ``string`` variable left it empty, and every
+comparison with it failed at run time, so the model's parameter reader takes the name into
+a packed vector. ``$isunknown`` of a concatenation returned 1 for known values, so the model
+tests its switch drives with a reduction XOR.
+
+Compliance windows lost their last point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A plots-only copy of the compliance deck, written out point by point, showed that the
+sweep's points at 1.0 V and 1.1 V lie a rounding error above those voltages, so the
+``.meas`` windows that ended there left out their last point, where the current falls
+fastest. At ff_hot with VDD at 1.62 V (nominal sample) the bench read 0.303 LSB where the
+spread to 1.0 V is 0.336 LSB, and 0.628 LSB where the spread to 1.1 V is 0.785 LSB; at tt
+0.170 for 0.176 (``signoff sim signoff/plots/ikatrim_plots.toml compliance_curve``). The
+compliance figures of earlier runs, in doc/crossings.rst among them, are therefore low by
+up to 0.03 LSB, and the stretch figures by up to 0.16 LSB. Every window now ends 10 mV past
+its last point.
+
+CI time with the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench adds 24 runs of its block bench and a full sweep, 77 to 240 s each under
+CI's load. Three changes made room for it. top, settle and startup run with a 50 ns maximum
+step in place of 2 to 5 ns, which made each about 2.5 times cheaper with every figure within
+0.002 us for settle and start-up and top's transfer error and supply current unchanged to five digits (scratch runs at ss_cold and tt, nominal sample).
+The linearity sweep walks the codes in Gray order (A fallback that failed). The block bench
+takes one pass over 80 codes in place of a walk. CI on a clean clone of commit 1f37301 then
+took 1440 s on 8 cores, against 1412 s to 1554 s for the earlier design without the model,
+the register, the logic bench and the flow. Putting the DAC ahead of the drive buffers in
+top, settle and startup made their samples the same dies as in the linearity and model
+benches; the worst transfer error over 4 samples went from 1.15 % to 0.79 % with it.

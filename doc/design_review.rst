@@ -61,14 +61,16 @@ column says so.
      - The master-to-copy threshold mismatch bends with the square root of the current,
        which a model linear in branch currents cannot follow.
      - serious
-     - The model will take the mirror's transfer from a mirror bench at each corner and
-       seed.
-     - model_agreement, not built yet
+     - The model takes the mirror's transfer, copy against node A's current, at 13 points
+       from 3.6 uA to 106 uA, measured in place at each corner and seed, joined by cubic
+       Hermite segments.
+     - model_agreement at every corner with 8 samples
    * - R7
      - About 115 CPU minutes of simulation in CI, more with a free-running clock.
      - serious
-     - Register left out of the DC sweep, no clock yet, the planted fault aimed at the
-       top bench at one corner, and the bench times kept in the README.
+     - Register left out of the DC sweeps, the clock run only around each load, planted
+       faults aimed at the top bench at one corner and at the logic bench, and the bench
+       times kept in the README.
      - CI's own time; the README's table
    * - R8
      - 0.8 V over 16 Mohm is exactly 0.5 LSB, and the copy also carries KA.
@@ -103,9 +105,12 @@ column says so.
      - Mismatch draws are made per instance in netlist order, so a block bench alone and
        the whole DAC with the same seed describe different samples.
      - serious
-     - Every parameter bench of the model instantiates the complete DAC netlist, in the
-       same order and with the same core view, and measures each block in place.
-     - not built yet, listed in signoff/pending
+     - Every parameter of the model is measured in one deck, benches/model_blocks.sp, that
+       wires the converter's blocks in their own order with the extracted core, with
+       ammeters between them, so a seed draws the same mismatch as in the linearity sweep
+       (design notes, Real-number model). ikatrim_dac puts the register after the
+       converter for the same reason.
+     - model_agreement at every corner with 8 samples
 
 Second review
 -------------
@@ -197,3 +202,85 @@ by hand. Its findings and what was done:
      - Left as it is: 2 % moves the first stage's gm and slew by 2 %, and no figure depends
        on it more closely.
      - servo_ac, settle and startup at the sf, -20 C, 1.62 V crossing
+
+Third review
+------------
+
+The code register, the real-number model and CI time were reviewed by a reviewer who had no
+part in them, with the requirements, the plan and the project's files. The reviewer worked
+the register's sequences, the model's equations against the circuit and the count of CI's
+runs, and made short scratch runs (one bench at one corner) for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The copy's output conductance was taken with the pin at 1.006 V and 1.106 V, outside
+       its range, where the copy stack is squeezed at 1.62 V. At ss_cold the model then read
+       1.52 LSB between 0.2 V and 1.0 V on the pin at code 1023, against 0.21 LSB from the
+       compliance bench, and printed an output resistance of 5.3 Mohm.
+     - serious
+     - The conductance is now the chord from about 0.2 V to 1.0 V on the pin at code 1023
+       (benches/model_blocks.sp), and the model bench prints the spread it implies
+       (``compliance_lsb``) beside its other figures. The linearity sweep, whose pin stays
+       near 0.9 V to 1.0 V, moves by less than 1e-5 LSB either way.
+     - model bench; its compliance_lsb against compliance.fs_change_lsb
+   * - T2
+     - The model bench adds 24 runs of a block bench and a full sweep, about 4400 CPU-s;
+       30 minutes on 8 cores was estimated to hold only with no margin.
+     - serious
+     - Measured rather than trimmed: CI on a clean clone of commit 1f37301 took 1440 s on
+       8 cores, planted faults included (the model's 24 runs about 3800 CPU-s of about
+       9700). The top, settle and startup benches had become about 2.5 times cheaper with
+       a 50 ns maximum step, and the linearity sweep about 1.6 times with Gray order, which
+       made room for it. The 2-core time is an estimate from the run times, about 85
+       minutes.
+     - CI's own time; the README's table
+   * - T3
+     - The flow's slow corner was ss at 100 C, but at 1.60 V the cells are slower at -40 C
+       (setup slack 2.03 ns against 2.42 ns on the routed netlist).
+     - minor
+     - The slow corner is ss_n40C_1v60 (flow/config.mk).
+     - flow_slack
+   * - T4
+     - The flow resizes the branch drivers (buf_4) and the register's muxes (mux2_4), so the
+       routed logic is not the netlist that the transistor benches simulate, and the two
+       gates of a pair do not move together: both switches are on for about 0.1 ns when a
+       branch joins NA, and neither for up to 0.1 ns when it leaves.
+     - minor
+     - Left as it is, with the comments corrected: the charge that goes astray is about
+       12.8 uA x 0.1 ns, 1.3 fC, one LSB for 13 ns against a settling window of 2 us. The
+       benches simulate the project's own synthesis (build/logic).
+     - settle and top, which load codes through that netlist
+   * - T5
+     - top, settle and startup placed their drive buffers ahead of the DAC, so a seed drew a
+       different mismatch in them than in linearity and the model.
+     - minor
+     - The DAC now comes first in those decks, as the note in ikatrim_dac says.
+     - the decks' instance order
+   * - T6
+     - The README still listed the model, logic and flow as not built and gave the old
+       ports, bench table and CI time.
+     - minor
+     - Brought up to date from CI's run.
+     - the README
+   * - T7
+     - The model is static: after a 256 to 768 load at ss_cold the pin is still 1.5 LSB off
+       at 1 us, while the model is final at once.
+     - watch
+     - The datasheet says so, and gives the settling from the transistor benches.
+     - settle
+
+These held up: the pin stays below the zero-code current while RST_N is held low through the
+supply ramp (2.5 to 2.9 uA at the three corners); a release with LOAD low leaves code 0;
+RST_N reaches every flip-flop within 3 ps of the others; D and LOAD move within the flow's
+budget in every bench; the logic bench catches its planted fault; the model agrees with the
+sweep within 0.004 LSB at another seed, so the block bench and the sweep draw the same
+mismatch; the ladder's superposition, the offsets against each node's own current and the
+mirror's Hermite transfer; the offset's share at code 31, about 0.03 LSB.

@@ -1,0 +1,335 @@
+ikatrim datasheet
+=================
+
+ikatrim is a 10-bit current-output trim DAC for bias and clock-tuning points on a processor
+die, in SKY130 (sky130A). A code loaded into its register sets the pin current to code x
+100 nA, 0 to 102.3 uA, plus a small zero-code current, into a pin that the load holds
+anywhere from 0.2 V to 1.0 V. It runs from one 1.62 V to 1.98 V supply over -20 C to 105 C and
+is monotonic and matched without trim. The LSB is IREF/128, so the full scale follows the
+reference current.
+
+The array steers each branch to one of two nodes, NA and NB, which two servo loops hold at
+VREF. The ladder and the array's drains therefore never see the pin. A cascoded copy of
+servo A's master delivers node A's current to the pin.
+
+::
+
+               CLK LOAD RST_N  D[9:0]
+                     │
+             ikatrim_ctrl (10-bit register, reset to code 0)
+                     │ CODE[9:0]
+             ikatrim_decode ── SW_A_N[13:0], SW_B_N[13:0]
+                     │
+    VDD ─┬── master A ── copy ── cascode ── IOUT          master B ── NB
+         │      │ servo A (NA = VREF)                         │ servo B (NB = VREF)
+         │     NA ──────────── ikatrim_core ───────────────── NB
+         │          7 units, middle branch, R-2R ladder, 14 switch pairs
+         └── ikatrim_bias ── IREF 12.8 uA in, VREF 1.0 V in
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - IOUT
+     - output
+     - code x 100 nA plus the zero-code current, into 0.2 V to 1.0 V
+   * - IREF
+     - input
+     - 12.8 uA into the IP; the LSB is IREF/128
+   * - VREF
+     - input
+     - servo set point, 1.0 V, draws no DC current
+   * - D[9:0]
+     - input
+     - code, 1.8 V CMOS, taken on a rising edge of CLK while LOAD is high
+   * - LOAD
+     - input
+     - load enable, sampled on the rising edge of CLK
+   * - CLK
+     - input
+     - register clock, 100 MHz at most; it may stop between loads
+   * - RST_N
+     - input
+     - asynchronous reset, active low, clears the register to code 0
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply VDD
+     - 1.62 V to 1.98 V
+   * - temperature
+     - -20 C to 105 C
+   * - pin voltage
+     - 0.2 V to 1.0 V
+   * - IREF
+     - 12.8 uA
+   * - VREF
+     - 1.0 V
+   * - CLK
+     - 100 MHz at most
+
+Register timing
+---------------
+
+The register takes D on a rising edge of CLK while LOAD is high. Its outputs move 0.6 to
+0.8 ns after the edge, and the decoder passes the code on to the switch drives. D and LOAD must be stable from 4 ns before the edge
+to 0.2 ns after it, which is the budget that the logic's stock OpenROAD flow closes at its
+slow and fast corners with a 5 % derate. RST_N low clears the register at once. Release it
+while LOAD is low: the register then holds code 0 however close the release comes to a
+clock edge. At power-up, hold RST_N low until VDD is up; the pin then carries the zero-code
+current until the first load.
+
+A typical load, as the benches drive it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - time from the loading edge
+     - event
+   * - -5 ns
+     - D and LOAD change (on the falling edge before)
+   * - 0
+     - rising edge of CLK with LOAD high: the register takes D
+   * - 0.6 to 0.8 ns
+     - the register's outputs move, then the decoder's
+   * - +5 ns
+     - LOAD falls; CLK may stop
+   * - up to 1.30 us
+     - the pin current is within 0.5 LSB of its final value (worst sample, ss_cold)
+
+Results
+-------
+
+Every row of the specification, from CI's run of commit 1f37301 (run R below), with the
+worst mismatch sample at the worst corner of tt, ss_cold (ss, 1.62 V, -20 C, high
+resistors) and ff_hot (ff, 1.98 V, 105 C, low resistors). "Extracted" means the core
+extracted from its layout and the other blocks as schematics with junction areas and
+estimated wire loads; signoff's tables call this "on the schematic" because not every block
+is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 14 12 14 14
+
+   * - row
+     - limit
+     - worst
+     - margin
+     - where
+     - from
+   * - DNL, 8 samples at each corner
+     - 0.5 LSB
+     - 0.28 LSB
+     - 0.22 LSB
+     - tt sample 3
+     - extracted
+   * - INL, 8 samples
+     - 1 LSB
+     - 0.73 LSB
+     - 0.27 LSB
+     - ff_hot sample 8
+     - extracted
+   * - INL, stretch, nominal sample
+     - 0.5 LSB
+     - 0.28 LSB
+     - 0.22 LSB
+     - ff_hot
+     - extracted
+   * - compliance, pin 0.2 V to 1.0 V at code 1023, 8 samples
+     - 0.5 LSB
+     - 0.23 LSB
+     - 0.27 LSB
+     - ss_cold sample 5
+     - extracted
+   * - compliance with VDD at 1.62 V (project row), 8 samples
+     - 0.5 LSB
+     - 0.34 LSB
+     - 0.16 LSB
+     - ff_hot at 1.62 V, sample 5
+     - extracted
+   * - compliance to 1.1 V at 1.62 V, stretch
+     - 0.5 LSB
+     - 0.79 LSB
+     - missed, printed only
+     - ff_hot at 1.62 V
+     - extracted
+   * - phase margin, both loops, both views, 4 samples
+     - 60 deg
+     - 66.9 deg
+     - 6.9 deg
+     - ff_hot sample 2
+     - extracted
+   * - settling 256 to 768, 4 samples
+     - 2 us
+     - 1.30 us
+     - 0.70 us
+     - ss_cold sample 4
+     - extracted
+   * - settling, worst of four steps (project row)
+     - 2 us
+     - 1.30 us
+     - 0.70 us
+     - ss_cold sample 4
+     - extracted
+   * - supply current at code 1023
+     - 0.7 mA
+     - 0.375 mA
+     - 0.325 mA
+     - tt
+     - extracted
+   * - transfer error at tt, codes loaded through the register
+     - 1 %
+     - 0.27 %
+     - 0.73 %
+     - tt
+     - extracted
+   * - transfer error, 4 samples
+     - 2 %
+     - 0.79 %
+     - 1.21 %
+     - ss_cold sample 4
+     - extracted
+   * - start-up to code 768, 4 samples
+     - 20 us
+     - 12.0 us
+     - 8.0 us
+     - ss_cold sample 1
+     - extracted
+   * - NA - NB offset, sigma over 30 seeds (project row)
+     - 0.375 mV
+     - 0.336 mV
+     - 0.039 mV
+     - tt
+     - extracted
+   * - model against transistors, all codes, 8 samples
+     - 0.2 LSB
+     - 0.013 LSB
+     - 0.187 LSB
+     - ss_cold sample 4
+     - model and extracted
+   * - logic testbench failures
+     - 0
+     - 0
+     - 
+     - RTL and model
+     - Icarus
+   * - unknown outputs after reset
+     - 0
+     - 0
+     - 
+     - RTL and model
+     - Icarus
+   * - worst slack of the logic, slow and fast corners, 5 % derate
+     - 0 ns
+     - 0.32 ns
+     - 0.32 ns
+     - fast hold
+     - routed logic
+   * - routing and design-rule violations of the logic
+     - 0
+     - 0
+     - 
+     - after detailed routing
+     - routed logic
+   * - DNL of the core alone, NA and NB held, 8 samples
+     - 0.5 LSB
+     - 0.27 LSB
+     - 0.23 LSB
+     - ff_hot sample 1
+     - extracted
+
+Runs:
+
+- R: ``signoff run signoff/ikatrim.toml`` and ``signoff run signoff/ikatrim_core.toml`` in
+  ``.ci/run`` on a clean clone of commit 1f37301, HOME empty, 2026-12-24.
+- M: ``make records`` at commit d53c306 (doc/linearity_records.rst).
+- P: ``make datasheet-plots`` on the sources of commit 1b7a8cc, nominal sample (the curves
+  below). The model's output conductance has been taken across the pin's range since then,
+  which moves its sweep by less than 1e-5 LSB.
+
+Over 100 seeds at each corner (run M, the model) no sample misses DNL or INL, but the worst
+INL comes close: 0.998 LSB at ss_cold, 0.919 LSB at tt and 0.842 LSB at ff_hot, against 1 LSB.
+The worst DNL is 0.353 LSB. INL is the figure with the least margin on a large population.
+
+Other figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - from
+   * - zero-code output (the bleed)
+     - 3.16 uA to 4.15 uA
+     - R, linearity, every sample
+   * - supply current at code 1023, tt
+     - 0.375 mA
+     - R, top
+   * - core area as drawn
+     - 0.144 mm2 (144,281 um2)
+     - R, ikatrim_core
+   * - output noise density at code 512, tt
+     - 28.3 pA/sqrt(Hz) at 1 kHz, 11.6 at 10 kHz, 8.5 at 100 kHz, 10.7 at 1 MHz
+     - P, benches/noise.sp
+   * - output noise density at code 1023, tt
+     - 41.2 pA/sqrt(Hz) at 1 kHz, 17.1 at 10 kHz, 12.9 at 100 kHz, 16.6 at 1 MHz
+     - P, benches/noise.sp
+
+The noise figures are an estimate from ngspice's ``.noise`` at the operating point, with
+the logic static and the pin held through 1 kohm: ngspice has no periodic noise analysis,
+and its devices are silent in a transient.
+
+The model is static. It gives the final pin current of a code at once, while the circuit
+takes up to 1.30 us to settle within 0.5 LSB after a load (row settling).
+
+Curves
+------
+
+All curves are from run P, nominal sample, with the core extracted.
+
+.. image:: plots/transfer_tt.png
+
+Pin current against code at tt, the model as a line with the transistor sweep on top.
+
+.. image:: plots/linearity_tt.png
+.. image:: plots/linearity_ss_cold.png
+.. image:: plots/linearity_ff_hot.png
+
+DNL and INL at the three corners, model and transistor sweep.
+
+.. image:: plots/compliance_ff_hot.png
+
+Full-scale current against pin voltage at ff_hot, at its own supply and at 1.62 V, where the
+copy stack has the least headroom.
+
+.. image:: plots/loopgain_ff_hot.png
+
+Loop gain and phase of both servos at the gate line, at ff_hot, where the phase margin is
+lowest, at codes 0 and 1023.
+
+.. image:: plots/settle_256_768_ss_cold.png
+
+The 256 to 768 step at ss_cold with the servo nodes and gate lines (``make plots``).
+
+.. image:: plots/noise_tt.png
+
+Output noise density at codes 512 and 1023, tt (estimate, as above).
+
+.. image:: ikatrim_core_layout.png
+   :width: 60%
+
+The drawn core (doc/layout.rst).

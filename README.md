@@ -30,8 +30,11 @@ their node with VREF.
        │ 7 x 128-LSB units | 64-LSB middle | 64-LSB root and R-2R  │
        │ cascoded nfet_01v8 sources, res_high_po degeneration      │
        └───────────────────────────────────────────────────────────┘
- D[9:0] ─ ikatrim_decode (sky130_fd_sc_hd) ─ SW_A_N[13:0], SW_B_N[13:0]
+ D[9:0], LOAD, CLK, RST_N ─ ikatrim_ctrl ─ ikatrim_decode (sky130_fd_sc_hd) ─ SW_A_N[13:0], SW_B_N[13:0]
 ```
+
+A code reaches the array through ikatrim_ctrl, a 10-bit register with an asynchronous reset
+to code 0, so every switch moves after one clock edge. doc/datasheet.rst is the datasheet.
 
 ## Blocks
 
@@ -41,8 +44,10 @@ their node with VREF.
 | ikatrim_servo | spice/ikatrim_servo.spice | first stage of the servo op-amp: nfet pair (W 200 L 5) with a folded cascode output, lvt fold sources on resistors and a degenerated nfet mirror, plus or minus 6.4 uA into the gate line |
 | ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 500 L 1.58), the copy's lvt cascode (W 640 L 3.25), short master cascodes (W 100 L 0.5), the 23 pF Miller capacitors with 0.7 kohm, and 8 pF on gate line B |
 | ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP from an lvt replica of the copy cascode whose source a divider holds near 0.35 V below VDD, VBA for the servo tails, and VBS, VBC for the fold sources and cascodes |
-| ikatrim_decode | rtl/ikatrim_decode.sv | code to 14 complementary switch drives, synthesised to 34 sky130_fd_sc_hd cells by scripts/synth_decode.tcl and written out as SPICE (build/decode/ikatrim_decode.spice) |
-| ikatrim_dac | spice/ikatrim_dac.spice | top level; wires the blocks and carries the estimated wire loads of the blocks that are not drawn |
+| ikatrim_ctrl | rtl/ikatrim_ctrl.sv | 10-bit code register with LOAD, CLK and an asynchronous active-low reset to code 0, synthesised to ten dfrtp flip-flops and ten hold muxes by scripts/synth_logic.tcl and written out as SPICE (build/logic/ikatrim_ctrl.spice) |
+| ikatrim_decode | rtl/ikatrim_decode.sv | code to 14 complementary switch drives, synthesised to 34 sky130_fd_sc_hd cells by the same script (build/logic/ikatrim_decode.spice) |
+| ikatrim_converter, ikatrim_dac | spice/ikatrim_dac.spice | ikatrim_converter wires the decoder and the analog blocks and carries the estimated wire loads of the blocks that are not drawn; ikatrim_dac, the top level, puts the register ahead of it |
+| model | model/ikatrim.sv | real-number SystemVerilog model of the whole DAC, register and decoder RTL included, with its parameters from block benches at each corner and seed (design notes, Real-number model) |
 
 ## Ports
 
@@ -52,50 +57,44 @@ their node with VREF.
 | IOUT | output | code x 100 nA plus the bleed (about 3.7 uA at code 0), into 0.2 V to 1.0 V |
 | IREF | input | 12.8 uA into the IP; the LSB is IREF/128 |
 | VREF | input | servo set point, 1.0 V, draws no DC current |
-| D[9:0] | input | code, 1.8 V CMOS |
+| D[9:0] | input | code, 1.8 V CMOS, taken on a rising edge of CLK while LOAD is high |
+| LOAD | input | load enable |
+| CLK | input | register clock, 100 MHz at most, may stop between loads |
+| RST_N | input | asynchronous reset, active low, to code 0; release it while LOAD is low |
 
 ## Results
 
-The figures come from the runs named below, all on 2026-12-24, with the core extracted from
-its layout and the other blocks as schematics with junction areas and estimated wire loads
-(signoff's tables call this "on the schematic", because not every block is drawn). Corners are
-tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low
-resistors), each with the mismatch samples its row asks for. Margin is the distance of the
-worst sample from its limit.
+doc/datasheet.rst gives every row with its limit, worst figure, margin and source, and the
+main curves. In short, from CI's run of commit 1f37301 (run R: `.ci/run` on a clean clone,
+HOME empty, 2026-12-24, 1440 s on this machine's 8 cores, planted faults included), with the
+core extracted from its layout and the other blocks as schematics with junction areas and
+estimated wire loads, at tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot (ff,
+1.98 V, 105 C, low resistors) with the mismatch samples each row asks for:
 
-| row | limit | worst | where | margin | run |
-|---|---|---|---|---|---|
-| DNL of the pin, whole DAC, 8 samples | 0.5 LSB | 0.28 LSB | tt sample 3 | 0.22 LSB, monotonic in all 27 sweeps | R |
-| INL of the pin, 8 samples | 1 LSB | 0.73 LSB | ff_hot sample 8, code 448 | 0.27 LSB | R |
-| compliance, pin 0.2 V to 1.0 V, 8 samples | 0.5 LSB | 0.21 LSB | ss_cold sample 5 | 0.29 LSB | R |
-| compliance at 1.62 V (project row), 8 samples | 0.5 LSB | 0.31 LSB | ff_hot at 1.62 V, sample 5 | 0.19 LSB | R |
-| the same to 1.1 V, stretch, nominal sample | 0.5 LSB | 0.63 LSB | ff_hot at 1.62 V | missed, printed only | R |
-| phase margin, both loops, both views, codes 0, 512, 1023, 4 samples | 60 deg | 66.9 deg | ff_hot sample 2, gate view, loop B, code 1023 | 6.9 deg | R |
-| settling 256 to 768, 4 samples | 2 us | 1.32 us | ss_cold sample 4 | 0.68 us | R |
-| settling, worst of the four steps (project row), 4 samples | 2 us | 1.32 us | ss_cold sample 4, 256 to 768 | 0.68 us | R |
-| start-up at code 768, 4 samples | 20 us | 12.0 us | ss_cold sample 1 | 8.0 us | R |
-| transfer error at tt | 1 % of full scale | 0.27 % | tt | 0.73 % | R |
-| transfer error, 4 samples | 2 % of full scale | 1.15 % | ss_cold sample 4 | 0.85 % | R |
-| supply current at code 1023, tt | 0.7 mA | 0.375 mA | tt | 0.33 mA | R |
-| NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.336 mV | tt | 0.039 mV | R |
-| DNL of the core alone, NA and NB held, 8 samples | 0.5 LSB | 0.27 LSB | ff_hot sample 1 | 0.23 LSB | C |
-| every figure above at six crossings of the ranges, nominal sample | as above | all met but the stretch | doc/crossings.rst | | X |
-| model, logic bench, reset test, flow | | | | not built | |
+| row | limit | worst | where |
+|---|---|---|---|
+| DNL, 8 samples | 0.5 LSB | 0.28 LSB | tt sample 3; monotonic in all 27 sweeps |
+| INL, 8 samples | 1 LSB | 0.73 LSB | ff_hot sample 8 |
+| compliance, pin 0.2 V to 1.0 V, 8 samples | 0.5 LSB | 0.23 LSB | ss_cold sample 5 |
+| compliance at 1.62 V (project row), 8 samples | 0.5 LSB | 0.34 LSB | ff_hot at 1.62 V, sample 5 |
+| the same to 1.1 V, stretch, nominal sample | 0.5 LSB | 0.79 LSB, missed, printed only | ff_hot at 1.62 V |
+| phase margin, both loops, both views, 4 samples | 60 deg | 66.9 deg | ff_hot sample 2 |
+| settling, worst of four steps, 4 samples | 2 us | 1.30 us | ss_cold sample 4, 256 to 768 |
+| start-up at code 768, 4 samples | 20 us | 12.0 us | ss_cold sample 1 |
+| transfer error at tt / 4 samples | 1 % / 2 % | 0.27 % / 0.79 % | tt / ss_cold sample 4 |
+| supply current at code 1023, tt | 0.7 mA | 0.375 mA | tt |
+| NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.336 mV | tt |
+| model against transistors, all codes, 8 samples | 0.2 LSB | 0.013 LSB | ss_cold sample 4 |
+| logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
+| logic's worst slack, flow's slow and fast corners / violations | 0 ns / 0 | 0.32 ns / 0 | routed logic |
+| DNL of the core alone, NA and NB held, 8 samples | 0.5 LSB | 0.27 LSB | ff_hot sample 1 |
 
-Runs:
-
-- R: `signoff run signoff/ikatrim.toml` in `.ci/run` on a clean clone of commit 51907d1,
-  HOME empty; its spec check took 1225 s and the whole CI 1412 s on this machine's 8 cores.
-  A second clean-clone CI run, of commit 813c752 (only docs, comments and the plots target
-  changed since), passed with the same figures in 1554 s.
-- C: `signoff run signoff/ikatrim_core.toml` in the same CI run: DRC and LVS clean, dnl_core
-  over 8 samples at the three corners.
-- X: `make crossings` at commit 5d9da89 (doc/crossings.rst).
-
-The core is 0.144 mm2 as drawn (ikatrim_core.area_um2 = 1.4428e+05 um2 in run C; doc/layout.rst). The zero-code
-output is the bleed, 3.16 to 4.15 uA over the 27 linearity sweeps of run R. Every unmet row and every
-part not built yet stands in signoff/pending with its reason, and doc/design_notes.rst has
-the attempts.
+Both configurations end in SIGNOFF PASS. The core is 0.144 mm2 as drawn and the zero-code
+output is the bleed, 3.16 to 4.15 uA over the 27 linearity sweeps. Over 100 seeds at each
+corner the model finds no DNL or INL miss, but the worst INL is 0.998 LSB at ss_cold
+(doc/linearity_records.rst). The crossings of the ranges are in doc/crossings.rst, from an
+earlier commit. The one unmet figure, the compliance stretch, stands in signoff/pending, and
+doc/design_notes.rst has the attempts.
 
 ## Using it
 
@@ -111,10 +110,15 @@ On a fresh machine, from the repository's root:
 | `make layout` | draws ikatrim_core in Magic from the kit's device generators and writes build/layout/ikatrim_core.gds |
 | `make crossings` | runs top, servo_ac, settle, startup, compliance and offset once at the six crossings of signoff/crossings/ikatrim_crossings.toml, two cores, and writes build/crossings/figures.md |
 | `make plots` | the worst settle step with its servo nodes and gate lines, doc/plots/settle_256_768_ss_cold.png (needs gnuplot) |
+| `make datasheet-plots` | the datasheet's curves in doc/plots/ from fresh runs at the corners they name (needs gnuplot) |
+| `make flow` | the stock OpenROAD flow on register and decoder, one core, work folder build/flow; prints the worst slack and the violations |
+| `make records` | the model's DNL and INL over 100 seeds at each corner, from block benches in place, into doc/linearity_records.rst (about 300 runs) |
 | `make check` | what CI runs: installs what is missing, builds everything, runs `tclsh tests/run.tcl` and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`tclsh tests/run.tcl` alone runs the project's own tests (the decoder's benches, the
-measurement scripts and the crossings table) and ends with a line `N passed, N failed`. One
+`tclsh tests/run.tcl` alone runs the project's own tests (the decoder's and the register's
+benches on RTL, gates and SPICE, the logic bench's parser, the measurement scripts, the
+crossings table, the flow's report reader, the model's parameter extraction, the records
+page and the plot tables) and ends with a line `N passed, N failed`. One
 bench at one corner runs with `signoff sim signoff/ikatrim.toml BENCH --corner ss_cold
 --samples 0`.
 
@@ -124,35 +128,38 @@ Benches are plain ngspice decks in benches/, run by signoff at tt, ss_cold and f
 fixed-seed mismatch samples where the rows ask for them. The pin is held through 1 kohm to
 0.9 V with 2 pF unless the bench sweeps it. Measurements are Tcl scripts in scripts/.
 
-| bench | rows | how | one run |
+| bench | rows | how | one run in CI |
 |---|---|---|---|
-| linearity | dnl, inl | DC sweep of all 1024 codes through ikatrim_dac, decoder included, each point started from the one before; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | 50 to 125 s |
-| core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | under a minute |
-| compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | 3 to 6 s |
-| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 28 to 55 s |
-| settle | settling, settling_steps | one transient, D9 through a standard-cell buffer: 256 to 768, 768 to 256, 287 to 799, 799 to 287; scripts/steps.tcl | 108 to 131 s |
-| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through standard-cell buffers, 6 us each; scripts/transfer.tcl | 71 to 87 s |
-| startup | startup | VDD ramps from zero in 5 us at code 768 | 44 to 58 s |
-| offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 4 to 15 s a seed |
+| linearity | dnl, inl | DC sweep of all 1024 codes through ikatrim_converter, decoder included, register left out, in Gray order, each point started from the one before; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | 46 to 173 s |
+| model | model_agreement | command bench: benches/model_blocks.sp measures the model's parameters in place, Icarus runs model/ikatrim.sv over all codes, then the linearity deck runs at the same corner and seed (scripts/model.tcl) | 77 to 240 s |
+| core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | about 10 s |
+| compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | 3 to 12 s |
+| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 52 to 75 s |
+| settle | settling, settling_steps | codes loaded through the register: 256 to 768, 768 to 256, 287 to 799, 799 to 287; scripts/steps.tcl | 42 to 55 s |
+| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 47 to 65 s |
+| startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded | 25 to 34 s |
+| offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 6 to 10 s |
+| logic | logic_bench, logic_reset | command bench: the register's testbench and reset test around the model in Icarus (scripts/logic.tcl) | 1 s |
+| flow | flow_slack, flow_violations | command bench: the stock OpenROAD flow on register and decoder, slow and fast corners with a 5 % derate (scripts/flow.tcl) | 137 s |
 
-The times are wall times of single runs with one other run beside them, read from the run
-folders of `make crossings` (five crossings) and, for linearity, from `signoff sim
-signoff/ikatrim.toml linearity --corner ss_cold --samples 2 -j 2` and the same at ff_hot,
-with the extracted core. In run R the sign-off of signoff/ikatrim.toml made 27 linearity
-runs, 51 compliance runs, 12 each of servo_ac, settle and startup, 13 of top and 30 of
-offset: about 140 minutes of runs with the longest times above, about 70 minutes on 2
-cores, and about 80 with the core's configuration (24 core_linearity runs of about 25 s,
-DRC, LVS) and the planted faults. Its spec check took 1225 s and the whole CI, the core's configuration and both
-planted faults included, 1412 s on 8 cores. The 2-core figure is an estimate from the table;
-CI has not been run on 2 cores.
+The times are wall times of single runs in run R, with eight runs side by side, read from
+the run folders. The sign-off of signoff/ikatrim.toml made 27 linearity runs, 24 of model,
+51 of compliance, 12 each of servo_ac, settle and startup, 13 of top, 30 of offset and one
+each of logic and flow: about 9700 s of runs. Its spec check took 1267 s, and the whole CI,
+the core's configuration and all four planted faults included, 1440 s. On 2 cores the same
+runs would take about 85 minutes; that is an estimate from these times, and CI has not been
+run on 2 cores.
 
 ngspice reads the kit in HSPICE compatibility, where a `.dc` sweep solves every point as a new
 operating point by gmin stepping; each DC-sweep deck holds one event-driven bridge, which
 makes every point start from the one before (design notes, Every DC point was a new
-operating point). That took a linearity sweep from about 18 minutes to about a minute.
+operating point). That took a linearity sweep from about 18 minutes to about a minute. A few points still fall
+back to gmin stepping, and those decks give each gmin step up to 1000 Newton iterations
+(design notes, A fallback that failed).
 
 ## Tools
 
 signoff (sign-off, not carried), ngspice 45, Yosys with the sky130_fd_sc_hd Liberty, Icarus
-Verilog, Magic with the kit's device generators, tclsh 8.6 with tcllib's json package, GNU
-make and patch, the sky130A PDK under $PDK_ROOT, and gnuplot for `make plots` only.
+Verilog 13, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd), Magic
+with the kit's device generators, tclsh 8.6 with tcllib's json package, GNU make and patch,
+the sky130A PDK under $PDK_ROOT, and gnuplot for the plot targets only.
