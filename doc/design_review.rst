@@ -237,7 +237,8 @@ runs, and made short scratch runs (one bench at one corner) for each finding.
      - serious
      - Measured rather than trimmed: CI on a clean clone of commit 1f37301 took 1440 s on
        8 cores, planted faults included (the model's 24 runs about 3800 CPU-s of about
-       9700). The top, settle and startup benches had become about 2.5 times cheaper with
+       9700), and a second run of the same sources 1735 s, within 30 minutes with little
+       margin. The top, settle and startup benches had become about 2.5 times cheaper with
        a 50 ns maximum step, and the linearity sweep about 1.6 times with Gray order, which
        made room for it. The 2-core time is an estimate from the run times, about 85
        minutes.

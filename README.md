@@ -148,7 +148,9 @@ the run folders. The sign-off of signoff/ikatrim.toml made 27 linearity runs, 24
 each of logic and flow: about 9700 s of runs. Its spec check took 1267 s, and the whole CI,
 the core's configuration and all four planted faults included, 1440 s. On 2 cores the same
 runs would take about 85 minutes; that is an estimate from these times, and CI has not been
-run on 2 cores.
+run on 2 cores. A second clean-clone CI run, of commit 3eb367e (only documents changed
+since 1f37301), gave the same figures and took 1735 s, so CI's time on this machine varies
+by about 20 % from run to run and stays within 30 minutes with little margin.
 
 ngspice reads the kit in HSPICE compatibility, where a `.dc` sweep solves every point as a new
 operating point by gmin stepping; each DC-sweep deck holds one event-driven bridge, which
