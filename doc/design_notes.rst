@@ -667,3 +667,15 @@ took 1440 s on 8 cores, against 1412 s to 1554 s for the earlier design without 
 the register, the logic bench and the flow. Putting the DAC ahead of the drive buffers in
 top, settle and startup made their samples the same dies as in the linearity and model
 benches; the worst transfer error over 4 samples went from 1.15 % to 0.79 % with it.
+
+Output conductance taken outside the pin's range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block bench first took the copy's output conductance with the load's source at 0.9 V
+and 1.0 V, which put the pin at 1.006 V and 1.106 V, where the copy stack runs out of
+headroom at 1.62 V. At ss_cold the model then read 1.52 LSB between 0.2 V and 1.0 V on the
+pin at code 1023, against 0.21 LSB from the compliance bench, and the linearity comparison
+could not see it, since its pin stays near 0.9 V to 1.0 V. The conductance is now the chord
+from about 0.2 V to 1.0 V on the pin, and the bench prints the spread it implies
+(``compliance_lsb``, 0.223 LSB at ss_cold against the bench's 0.21, scratch run, nominal
+sample).

@@ -206,10 +206,13 @@ by hand. Its findings and what was done:
 Third review
 ------------
 
-The code register, the real-number model and CI time were reviewed by a reviewer who had no
-part in them, with the requirements, the plan and the project's files. The reviewer worked
-the register's sequences, the model's equations against the circuit and the count of CI's
-runs, and made short scratch runs (one bench at one corner) for each finding.
+The code register, the real-number model and CI time went to a reviewer who had no part in
+them, with the requirements, the plan and the project's files. The reviewer worked the
+register's sequences, the model's equations against the circuit and the count of CI's runs,
+and made short scratch runs (one bench at one corner) for each finding. Not checked in that
+review: reset release near a clock edge, loads on consecutive edges or a free-running clock
+on transistors, supply bounce, the model at more seeds than a few, layout, servo margins,
+noise, and the records and plots configurations.
 
 .. list-table::
    :header-rows: 1
