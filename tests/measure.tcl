@@ -193,6 +193,29 @@ bad lg_missing_vec loopgain {--vec lg lg_int.txt} "no complex column 'lg'"
 bad lg_missing_file_in_list loopgain [list lg_int.txt [c no_such_file.txt]] "no such file"
 bad lg_label_twice loopgain {--label a lg_int.txt --label a lg_pole.txt} "used twice"
 
+# --- ripple ---
+set both {--case up:20e6:2e-6:3e-6 ripple_up.txt --case down:1e6:3e-6:5e-6 ripple_down.txt --worst shift_max_lsb}
+ok ripple_worst_last ripple $both {shift_up_lsb 3 0.01 pp_up_lsb 200 0.2 shift_down_lsb -5 0.01 pp_down_lsb 40 0.01 shift_max_lsb 5 0.01}
+ok ripple_worst_first ripple {--case down:1e6:3e-6:5e-6 ripple_down.txt --case up:20e6:2e-6:3e-6 ripple_up.txt --worst shift_max_lsb} \
+    {shift_down_lsb -5 0.01 shift_up_lsb 3 0.01 shift_max_lsb 5 0.01}
+ok ripple_window_off_grid ripple {--case up:20e6:2.00035e-6:3.00035e-6 ripple_up.txt} {shift_up_lsb 3 0.01 pp_up_lsb 200 0.2}
+ok ripple_lsb_option ripple {--lsb 50e-9 --case up:20e6:2e-6:3e-6 ripple_up.txt} {shift_up_lsb 6 0.02 pp_up_lsb 400 0.4}
+ok ripple_half_step ripple {--case up:20e6:2e-6:3e-6 ripple_coarse.txt ripple_up.txt} {shift_up_lsb 2.6 0.01 shift_up_step_lsb 0.4 0.01 pp_up_lsb 200 0.2}
+bad ripple_half_step_swapped ripple {--case up:20e6:2e-6:3e-6 ripple_up.txt ripple_coarse.txt} "not half"
+bad ripple_three_files ripple {--case up:20e6:2e-6:3e-6 ripple_coarse.txt ripple_up.txt ripple_up.txt} "more than two files"
+bad ripple_part_period ripple {--case up:20e6:2e-6:2.99e-6 ripple_up.txt} "not a whole number"
+bad ripple_coarse_step ripple {--case down:20e6:3e-6:4e-6 ripple_down.txt} "too coarse"
+bad ripple_past_end ripple {--case up:20e6:3e-6:4e-6 ripple_up.txt} "outside the record"
+bad ripple_quiet_overlap ripple {--quiet 0.2e-6:2.5e-6 --case up:20e6:2e-6:3e-6 ripple_up.txt} "inside the quiet window"
+bad ripple_garbled_case ripple {--case up:20e6:2e-6 ripple_up.txt} "NAME:FREQ:T0:T1 expected"
+bad ripple_case_twice ripple {--case up:20e6:2e-6:3e-6 ripple_up.txt --case up:1e6:3e-6:5e-6 ripple_down.txt} "named twice"
+bad ripple_no_case ripple {ripple_up.txt} "has no --case"
+bad ripple_dangling_case ripple {--case up:20e6:2e-6:3e-6} "not followed by a FILE"
+bad ripple_missing_file ripple [list --case up:20e6:2e-6:3e-6 [c no_such_file.txt]] "no such file"
+bad ripple_missing_column ripple {--col i(vx) --case up:20e6:2e-6:3e-6 ripple_up.txt} "no column 'i(vx)'"
+bad ripple_non_numeric ripple {--time code --case up:1e6:1e-6:2e-6 nonnum.txt} "not a number"
+bad ripple_worst_unit ripple {--worst shift_max --case up:20e6:2e-6:3e-6 ripple_up.txt} "ending in _lsb"
+
 # --- library procs directly ---
 # Tian formula against the analytic return ratio of tian_probe.cir's loop
 set tab [measure::read_table [c tian_raw.txt]]

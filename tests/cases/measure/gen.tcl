@@ -1,5 +1,5 @@
 # gen.tcl -- writes the large test inputs of tests/measure.tcl (lin_*, settle_*,
-# lg_* files listed in README.txt) in ngspice wrdata format. The files are
+# lg_*, ripple_* files listed in README.txt) in ngspice wrdata format. The files are
 # generated: edit this script, not them, and rerun:
 #   tclsh tests/cases/measure/gen.tcl [OUTDIR]     (default: this folder)
 # tests/measure.tcl checks that the committed files match this script.
@@ -156,3 +156,24 @@ for {set e 60} {$e <= 180} {incr e} {
     lappend rows [list $f {*}$z]
 }
 put lg_rhp.txt {frequency t t} $rows
+
+# ripple: quiet at 80 uA up to 1 us, then a sine of amplitude a (A) at f (Hz) on a
+# mean moved by shift (A); grid of step (s) up to tend
+proc ripple {f a shift step tend} {
+    set rows {}
+    for {set n 0} {$n * $step <= $tend + 1e-15} {incr n} {
+        set t [expr {$n * $step}]
+        set y 80e-6
+        if {$t > 1e-6} {
+            set y [expr {$y + $shift + $a * sin(2 * $::pi * $f * ($t - 1e-6))}]
+        }
+        lappend rows [list $t $y]
+    }
+    return $rows
+}
+# +3 LSB with 200 LSB peak-to-peak at 20 MHz on a 0.7 ns grid, so that no window
+# edge falls on a point; -5 LSB with 40 LSB peak-to-peak at 1 MHz on a 10 ns grid
+put ripple_up.txt {time i(vpin)} [ripple 20e6 10e-6 0.3e-6 0.7e-9 3.5e-6]
+put ripple_down.txt {time i(vpin)} [ripple 1e6 2e-6 -0.5e-6 10e-9 6e-6]
+# ripple_up again at twice the step with an error of +0.4 LSB on its shift
+put ripple_coarse.txt {time i(vpin)} [ripple 20e6 10e-6 0.34e-6 1.4e-9 3.5e-6]
