@@ -3,9 +3,12 @@ module ikatrim_logic (
   input  logic        CLK,
   input  logic        RST_N,
   input  logic        LOAD,
+  input  logic        EN,
   input  logic [9:0]  D,
   output logic [13:0] SW_A_N,
-  output logic [13:0] SW_B_N
+  output logic [13:0] SW_B_N,
+  output logic        PWR,
+  output logic        PWR_N
 );
 
   logic [9:0] code;
@@ -14,8 +17,11 @@ module ikatrim_logic (
     .CLK  (CLK),
     .RST_N(RST_N),
     .LOAD (LOAD),
+    .EN   (EN),
     .D    (D),
-    .CODE (code)
+    .CODE (code),
+    .PWR  (PWR),
+    .PWR_N(PWR_N)
   );
 
   ikatrim_decode decode (

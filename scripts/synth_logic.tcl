@@ -49,12 +49,19 @@ design -reset
 read_liberty -lib $liberty
 read_verilog -sv $root/rtl/ikatrim_ctrl.sv
 hierarchy -check -top ikatrim_ctrl
+setattr -mod -set keep_hierarchy 1 ikatrim_ctrl_enable
 synth -top ikatrim_ctrl
 dfflibmap -liberty $liberty
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__clkinv* -dont_use sky130_fd_sc_hd__clkbuf* \
     -dont_use sky130_fd_sc_hd__conb* -dont_use sky130_fd_sc_hd__lpflow* \
     -dont_use sky130_fd_sc_hd__*_0
+opt_clean
+insbuf -buf sky130_fd_sc_hd__buf_1 A X ikatrim_ctrl_enable
+setattr -mod -unset keep_hierarchy ikatrim_ctrl_enable
+flatten
+yosys rename -hide w:* i:* o:* %u %d
 opt_clean -purge
+hierarchy -top ikatrim_ctrl
 check -assert
 tee -o $out/ctrl_stat.txt stat -liberty $liberty
 
