@@ -20,8 +20,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Branch drivers, and input buffers in place of the delay cell that buffer_ports picks
-export SYNTH_KEEP_MODULES = ikatrim_decode_drive
+# Branch and power drivers, and input buffers in place of the delay cell that buffer_ports picks
+export SYNTH_KEEP_MODULES = ikatrim_decode_drive ikatrim_ctrl_enable
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_drivers.tcl
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 

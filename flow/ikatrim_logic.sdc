@@ -39,3 +39,10 @@ set_output_delay {*}$outside -min 0.0 $switches
 # code 0.
 set_max_delay -ignore_clock_latency 3.0 -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
+
+# EN powers the analog blocks up and down with no clock. PWR and PWR_N each drive
+# the gates of every power-down switch, about 1 pF with their wires, and must
+# follow EN within 10 ns; the analog wake-up takes microseconds after that.
+set power [get_ports {PWR PWR_N}]
+set_load 1.0 $power
+set_max_delay 10.0 -from [get_ports EN] -to $power

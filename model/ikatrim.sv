@@ -5,11 +5,14 @@
 // offsets acting through the ladder, then the copy's transfer at that master
 // current and its output conductance against the pin voltage. Every figure
 // comes from block benches of one corner and seed (read_parameters); without a
-// file the model is the ideal DAC with the nominal bleed.
+// file the model is the ideal DAC with the nominal bleed. With EN low the
+// analog blocks are off and the pin carries nothing, while the register keeps
+// its code.
 module ikatrim (
   input  logic       CLK,
   input  logic       RST_N,
   input  logic       LOAD,
+  input  logic       EN,
   input  logic [9:0] D,
   input  real        VPIN,
   output real        IOUT = 0.0 / 0.0
@@ -42,24 +45,33 @@ module ikatrim (
 
   logic [13:0] sw_a_n;
   logic [13:0] sw_b_n;
+  logic        pwr;
+  logic        pwr_n;
 
   ikatrim_logic logic_block (
     .CLK   (CLK),
     .RST_N (RST_N),
     .LOAD  (LOAD),
+    .EN    (EN),
     .D     (D),
     .SW_A_N(sw_a_n),
-    .SW_B_N(sw_b_n)
+    .SW_B_N(sw_b_n),
+    .PWR   (pwr),
+    .PWR_N (pwr_n)
   );
 
   // pin current
   bit  loaded;
 
-  always @(sw_a_n, sw_b_n, VPIN, loaded) IOUT = pin_current();
+  always @(sw_a_n, sw_b_n, pwr, pwr_n, VPIN, loaded) IOUT = pin_current();
 
   function automatic real pin_current();
     real  i_a0, i_b0, dv, g_split, i_a;
     logic on_a [LEGS + 1];
+    if ((^{pwr, pwr_n}) === 1'bx || pwr == pwr_n)
+      return 0.0 / 0.0;
+    if (!pwr)
+      return 0.0;
     if ((^{sw_a_n, sw_b_n}) === 1'bx || (sw_a_n ^ sw_b_n) != 14'h3fff)
       return 0.0 / 0.0;
 

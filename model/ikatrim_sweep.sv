@@ -17,6 +17,7 @@ module ikatrim_sweep;
     .CLK  (clk),
     .RST_N(rst_n),
     .LOAD (load),
+    .EN   (1'b1),
     .D    (d),
     .VPIN (vpin),
     .IOUT (iout)

@@ -42,9 +42,10 @@ set blocks {
         summary "decode: 1024 passed, 0 failed"
     }
     ikatrim_ctrl {
-        ports {CLK 1 input RST_N 1 input LOAD 1 input D 10 input CODE 10 output}
+        ports {CLK 1 input RST_N 1 input LOAD 1 input EN 1 input D 10 input CODE 10 output
+            PWR 1 output PWR_N 1 output}
         bench tb_ikatrim_ctrl.sv
-        summary "ctrl: 4001 passed, 0 failed"
+        summary "ctrl: 6001 passed, 0 failed"
     }
 }
 

@@ -15,6 +15,7 @@ module tb_ikatrim_logic;
   logic       CLK;
   logic       RST_N;
   logic       LOAD;
+  logic       EN;
   logic [9:0] D;
   real        VPIN = 0.6;
   real        IOUT;
@@ -23,6 +24,7 @@ module tb_ikatrim_logic;
     .CLK  (CLK),
     .RST_N(RST_N),
     .LOAD (LOAD),
+    .EN   (EN),
     .D    (D),
     .VPIN (VPIN),
     .IOUT (IOUT)
@@ -31,6 +33,8 @@ module tb_ikatrim_logic;
   wire [9:0]  code = dut.logic_block.ctrl.CODE;
   wire [13:0] sw_a_n = dut.sw_a_n;
   wire [13:0] sw_b_n = dut.sw_b_n;
+  wire        pwr = dut.pwr;
+  wire        pwr_n = dut.pwr_n;
 
   int         failures = 0;
   int         unknown_outputs = 0;
@@ -74,10 +78,11 @@ module tb_ikatrim_logic;
         if ($isunknown(code)) unknown_outputs++;
         if ($isunknown(sw_a_n)) unknown_outputs++;
         if ($isunknown(sw_b_n)) unknown_outputs++;
+        if ($isunknown({pwr, pwr_n})) unknown_outputs++;
         if (IOUT != IOUT) unknown_outputs++;
         if (RST_N === 1'b0) begin
           reset_samples++;
-          if (code !== 10'd0 || current_wrong(IOUT, 0))
+          if (code !== 10'd0 || (EN ? current_wrong(IOUT, 0) : IOUT != 0.0))
             fail($sformatf("reset held, code %b, IOUT %g A", code, IOUT));
         end
       end
@@ -91,14 +96,19 @@ module tb_ikatrim_logic;
     $fatal(1, "logic: watchdog expired");
   end
 
-  // Register and pin after an edge
+  // Register, power drives and pin after an edge. With EN low the pin
+  // carries nothing and the register still holds and loads.
   task automatic check(input string where);
+    real wanted;
     checks++;
+    wanted = EN ? current_of(expected) : 0.0;
     if (code !== expected)
       fail($sformatf("%s: code %b, expected %0d", where, code, expected));
-    else if (current_wrong(IOUT, expected))
-      fail($sformatf("%s: code %0d, IOUT %g A, expected %g A", where, expected, IOUT,
-                     current_of(expected)));
+    else if (pwr !== EN || pwr_n !== !EN)
+      fail($sformatf("%s: EN %b, PWR %b, PWR_N %b", where, EN, pwr, pwr_n));
+    else if (!(IOUT - wanted <= TOLERANCE && IOUT - wanted >= -TOLERANCE))
+      fail($sformatf("%s: code %0d, EN %b, IOUT %g A, expected %g A", where, expected, EN,
+                     IOUT, wanted));
   endtask
 
   task automatic next_edge();
@@ -152,7 +162,9 @@ module tb_ikatrim_logic;
 
   initial begin
     // Power-up
-    // Every input starts unknown, so the register and the pin do too.
+    // Every input but EN starts unknown, so the register and the pin do too.
+    // EN is a static enable of the host and is high from the start.
+    EN = 1'b1;
     #10;
     if (!$isunknown(code) || IOUT == IOUT)
       fail($sformatf("before reset: code %b and IOUT %g A are not unknown", code, IOUT));
@@ -240,6 +252,33 @@ module tb_ikatrim_logic;
     next_edge();
     check("clock restarted");
     load_code(10'd1022);
+
+    // Power-down with the clock stopped
+    // EN acts with no clock, and the code comes back with it.
+    load_code(10'd513);
+    #5 clock_running = 0;
+    #20 EN = 1'b0;
+    #1 check("EN low without a clock");
+    #10 EN = 1'b1;
+    #1 check("EN high without a clock");
+
+    // Loads and a reset while powered down
+    #1 EN = 1'b0;
+    #2 clock_running = 1;
+    next_edge();
+    check("EN low, clock restarted");
+    load_code(10'd900);
+    load_code(10'd37);
+    #1 RST_N = 1'b0;
+    expected = 10'd0;
+    #2 check("reset while powered down");
+    RST_N = 1'b1;
+    load_code(10'd700);
+    #1 EN = 1'b1;
+    #1 check("EN high after loads");
+    next_edge();
+    check("EN high, next edge");
+    load_code(10'd3);
 
     if (checks == 0 || reset_samples == 0)
       fail($sformatf("%0d checks and %0d reset samples", checks, reset_samples));

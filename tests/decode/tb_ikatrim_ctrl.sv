@@ -1,4 +1,4 @@
-// Random loads and resets of ikatrim_ctrl, RTL or gate netlist
+// Random loads, resets and enables of ikatrim_ctrl, RTL or gate netlist
 `timescale 1ns / 1ps
 
 module tb_ikatrim_ctrl;
@@ -8,14 +8,18 @@ module tb_ikatrim_ctrl;
   logic       CLK = 1'b0;
   logic       RST_N;
   logic       LOAD;
+  logic       EN;
   logic [9:0] D;
   logic [9:0] CODE;
+  logic       PWR;
+  logic       PWR_N;
   logic [9:0] expected;
   int passed = 0;
   int failed = 0;
   int seed = 32'h5eed;
 
-  ikatrim_ctrl dut (.CLK(CLK), .RST_N(RST_N), .LOAD(LOAD), .D(D), .CODE(CODE));
+  ikatrim_ctrl dut (.CLK(CLK), .RST_N(RST_N), .LOAD(LOAD), .EN(EN), .D(D), .CODE(CODE),
+                    .PWR(PWR), .PWR_N(PWR_N));
 
   // rising edges at 5 ns past every multiple of 10 ns
   always #5 CLK = ~CLK;
@@ -29,6 +33,17 @@ module tb_ikatrim_ctrl;
       failed++;
       if (failed <= 10)
         $display("%0t ps %s: CODE %b, expected %b", $time, where, CODE, expected);
+    end
+  endtask
+
+  // EN reaches PWR and PWR_N without a clock, and never touches the code
+  task automatic check_power(input string where);
+    if (PWR === EN && PWR_N === !EN) begin
+      passed++;
+    end else begin
+      failed++;
+      if (failed <= 10)
+        $display("%0t ps %s: EN %b, PWR %b, PWR_N %b", $time, where, EN, PWR, PWR_N);
     end
   endtask
 
@@ -57,11 +72,13 @@ module tb_ikatrim_ctrl;
         if (!RST_N) expected = '0;
       end
       #2 D = $random(seed);
+      EN = $random(seed);
       #1 check("mid-cycle");
+      check_power("mid-cycle");
     end
 
     $display("ctrl: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed != 2 * CYCLES + 1)
+    if (failed != 0 || passed != 3 * CYCLES + 1)
       $fatal(0);
     $finish(0);
   end
