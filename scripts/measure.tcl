@@ -230,6 +230,57 @@ proc measure::settle {t y t0 band tfinal {tend ""}} {
     dict create settle [expr {$tc - $t0}] final $final start [lindex $ys 0]
 }
 
+# Largest excursion of y from a step at t0 to tend with the given start and final values.
+# Once y has come within band of final, or passed it, any later distance from final beyond
+# the band counts, so a plain approach reads 0. Before that, only a move beyond start, away
+# from final, counts, and it is taken from start, so that noise on the old level does not
+# read as the whole step.
+proc measure::excursion {t y t0 tend start final band} {
+    set toward [expr {$final >= $start ? 1 : -1}]
+    set passed 0; set worst 0.0; set n 0
+    foreach ti $t yi $y {
+        if {$ti < $t0} continue
+        if {$ti > $tend} break
+        incr n
+        if {!$passed && $toward * ($yi - $final) >= -$band} { set passed 1 }
+        if {$passed} {
+            set d [expr {abs($yi - $final)}]
+            if {$d <= $band} continue
+        } else {
+            set d [expr {-$toward * ($yi - $start)}]
+        }
+        if {$d > $worst} { set worst $d }
+    }
+    if {$n < 2} { fail "fewer than two time points between $t0 and $tend" }
+    return $worst
+}
+
+# Integral of |y - final| from t0 to t1, trapezoidal, each segment split where y crosses final.
+proc measure::glitch_area {t y t0 t1 final} {
+    if {$t1 < $t0} { fail "glitch window ends ($t1) before it starts ($t0)" }
+    set area 0.0; set last {}
+    foreach ti $t yi $y {
+        set d [expr {$yi - $final}]
+        if {$last ne ""} {
+            lassign $last tp dp
+            # clip the segment to t0..t1
+            set a [expr {max($tp, $t0)}]; set b [expr {min($ti, $t1)}]
+            if {$b > $a && $ti > $tp} {
+                set da [expr {$dp + ($d - $dp) * ($a - $tp) / ($ti - $tp)}]
+                set db [expr {$dp + ($d - $dp) * ($b - $tp) / ($ti - $tp)}]
+                if {$da * $db >= 0} {
+                    set area [expr {$area + ($b - $a) * abs($da + $db) / 2}]
+                } else {
+                    set area [expr {$area + ($b - $a) * ($da * $da + $db * $db) / (2 * (abs($da) + abs($db)))}]
+                }
+            }
+            if {$tp >= $t1} break
+        }
+        set last [list $ti $d]
+    }
+    return $area
+}
+
 # Transfer error over the codes given: max |I(code) - I(0) - code*lsb| in % of
 # full scale (1023*lsb).
 proc measure::transfer {codes currents lsb} {

@@ -14,6 +14,9 @@ xbias IREF VCN VCP VBA VBP VBS VBC VDD VSS ikatrim_bias
 xsa NA VREF GA VBA VBS VBC VDD VSS ikatrim_servo
 xsb NB VREF GB VBA VBS VBC VDD VSS ikatrim_servo
 xmir GA GB VCP DA DB DC NA NB NA NB IOUT VDD ikatrim_mirror
+* The clamps come last, so the other blocks draw the same mismatch for a seed as before
+xca NA VREF VBA VDD VSS ikatrim_clamp
+xcb NB VREF VBA VDD VSS ikatrim_clamp
 
 * estimated wire loads
 cwna NA VSS 150f

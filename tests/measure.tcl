@@ -135,10 +135,43 @@ bad steps_short_window steps {--step a_us:1e-6:1.5e-6 steps_a.txt} "not longer t
 bad steps_name_unit steps {--step settle:1e-6:5e-6 steps_a.txt} "not a figure name ending in _us"
 bad steps_name_twice steps {--step a_us:1e-6:5e-6 --step a_us:5e-6:9e-6 steps_a.txt} "named twice"
 bad steps_garbled_step steps {--step a_us:1e-6 steps_a.txt} "FIG:T0:TEND expected"
-bad steps_none steps {steps_a.txt} "no --step given"
+bad steps_none steps {steps_a.txt} "no --step or --glitch given"
 bad steps_missing_file steps [list --step a_us:1e-6:5e-6 [c no_such_file.txt]] "no such file"
 bad steps_non_numeric steps {--time code --step a_us:1e-6:5e-6 nonnum.txt} "not a number"
 bad steps_missing_column steps {--col i(vx) --step a_us:1e-6:5e-6 steps_a.txt} "no column 'i(vx)'"
+
+# large steps and carry glitches (steps_large.txt, steps_carry.txt: see gen.tcl)
+set large {--step up_us:1e-6:5e-6 --step down_us:5e-6:9e-6 --step plain_us:9e-6:13e-6 --step back_us:13e-6:17e-6}
+set tail [expr {102.3e-6 * exp(-10) / 100e-9}]
+ok steps_large_excursions steps [list {*}$large steps_large.txt] [list \
+    up_us 2.198 0.002  up_excursion_lsb 50 0.01  up_final_ua -106 1e-3 \
+    down_us 1.099375 0.002  down_excursion_lsb [expr {80 - $tail}] 0.01  down_final_ua -3.7 1e-3 \
+    plain_us [expr {0.1 * log(102.3 / 0.05)}] 0.002  plain_excursion_lsb 0 0 \
+    back_us 1.7985 0.002  back_excursion_lsb 100 0.01]
+ok steps_large_sign steps [list --sign -1 {*}$large steps_large.txt] \
+    {up_excursion_lsb 50 0.01 down_excursion_lsb 79.95 0.01 back_excursion_lsb 100 0.01 up_final_ua 106 1e-3}
+ok steps_large_half_lsb steps [list --lsb 50e-9 {*}$large steps_large.txt] \
+    {up_excursion_lsb 100 0.02 back_excursion_lsb 200 0.02 up_us 2.198 0.002}
+ok steps_worst_groups steps [list {*}$large --worst first_us:up_us,down_us --worst last_us:down_us,plain_us,back_us \
+    --worst all_us steps_large.txt] {first_us 2.198 0.002 last_us 1.7985 0.002 all_us 2.198 0.002}
+set carry {--glitch up_us:1e-6:2.5e-6 --glitch down_us:2.5e-6:4e-6}
+ok steps_carry steps [list {*}$carry steps_carry.txt] [list \
+    up_us 0.04475 0.0002  up_excursion_lsb 40 0.01  up_area_lsb_us [expr {0.8 + 0.0045 - 0.0000625}] 0.001 \
+    down_us 0.04483 0.0002  down_excursion_lsb 40 0.01  down_area_lsb_us [expr {0.8 + 0.0395 + 0.005}] 0.001 \
+    up_final_ua -51.2 1e-3  down_final_ua -51.1 1e-3]
+ok steps_carry_sign steps [list --sign -1 {*}$carry steps_carry.txt] \
+    {up_excursion_lsb 40 0.01 down_excursion_lsb 40 0.01 up_area_lsb_us 0.8044 0.001 up_final_ua 51.2 1e-3}
+bad steps_worst_unknown steps [list {*}$large --worst w_us:up_us,side_us steps_large.txt] "no window named 'side_us'"
+bad steps_worst_garbled steps [list {*}$large --worst w_us:up_us:down_us steps_large.txt] "FIG or FIG:FIG,... expected"
+bad steps_worst_empty steps [list {*}$large --worst w_us: steps_large.txt] "no window listed"
+bad steps_worst_named_twice steps [list {*}$large --worst up_us:down_us steps_large.txt] "named twice"
+bad steps_worst_unit steps [list {*}$large --worst worst:up_us steps_large.txt] "not a figure name ending in _us"
+bad steps_glitch_garbled steps {--glitch up_us:1e-6 steps_carry.txt} "FIG:T0:TEND expected"
+bad steps_glitch_unit steps {--glitch up:1e-6:2.5e-6 steps_carry.txt} "not a figure name ending in _us"
+bad steps_glitch_flat steps {--glitch flat_us:0:0.9e-6 --final 0.3e-6 steps_carry.txt} "flat_us: no step"
+bad steps_glitch_missing_file steps [list --glitch up_us:1e-6:2.5e-6 [c no_such_file.txt]] "no such file"
+bad steps_glitch_non_numeric steps {--glitch up_us:1e-6:2.5e-6 nonnum.txt} "not a number"
+bad steps_bad_lsb steps [list --lsb 0 {*}$carry steps_carry.txt] "--lsb must be positive"
 
 # --- transfer ---
 ok transfer_worst_first_neg transfer {trans_a.txt} [list transfer_error_pct [expr {0.8 / 102.3 * 100}] 1e-6 worst_code 1 0]

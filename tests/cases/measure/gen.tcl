@@ -156,3 +156,53 @@ for {set e 60} {$e <= 180} {incr e} {
     lappend rows [list $f {*}$z]
 }
 put lg_rhp.txt {frequency t t} $rows
+
+# large steps: 10 ns grid over 0..17 us, four steps 4 us apart between code 0 (3.7 uA)
+# and full scale (106 uA), each an exponential (tau 0.1 us, 0.05 us for the last) plus a
+# triangle of known height and half-width. Band 50 nA: a triangle of height A and
+# half-width h peaking at tp is last outside the band at tp + h (1 - 50 nA / A).
+#   1 us, up, +5 uA at 3 us, h 0.2 us: settles 2.198 us, excursion 50 LSB
+#   5 us, down, -8 uA at 6 us, h 0.1 us: settles 1.099375 us, excursion 80 LSB
+#   9 us, up, plain: settles 0.1 ln(102.3 / 0.05) us, excursion 0
+#  13 us, down, back up toward start by +10 uA at 14.5 us, h 0.3 us: settles 1.7985 us,
+#      excursion 100 LSB
+proc triangle {t tp h a} {
+    expr {abs($t - $tp) < $h ? $a * (1 - abs($t - $tp) / $h) : 0.0}
+}
+proc large {t} {
+    set lo 3.7e-6; set hi 106e-6
+    if {$t < 1e-6} { return $lo }
+    if {$t < 5e-6} { return [expr {$hi - ($hi - $lo) * exp(-($t - 1e-6) / 0.1e-6) + [triangle $t 3e-6 0.2e-6 5e-6]}] }
+    if {$t < 9e-6} { return [expr {$lo + ($hi - $lo) * exp(-($t - 5e-6) / 0.1e-6) + [triangle $t 6e-6 0.1e-6 -8e-6]}] }
+    if {$t < 13e-6} { return [expr {$hi - ($hi - $lo) * exp(-($t - 9e-6) / 0.1e-6)}] }
+    expr {$lo + ($hi - $lo) * exp(-($t - 13e-6) / 0.05e-6) + [triangle $t 14.5e-6 0.3e-6 10e-6]}
+}
+set rows {}
+for {set n 0} {$n <= 1700} {incr n} {
+    set t [expr {$n * 10e-9}]
+    lappend rows [list $t [expr {-[large $t]}]]
+}
+put steps_large.txt {time i(vpin)} $rows
+
+# carry glitches, written with the ngspice sign: 1 ns steps for 100 ns after each window
+# start, 10 ns elsewhere, 0..4 us. At 1.005 us the current moves up by one LSB (51.1 to
+# 51.2 uA) at once, with a triangle of +4 uA and half-width 20 ns peaking at 1.025 us,
+# through the final value: excursion 40 LSB, area 0.8 LSB x us, settled 44.75 ns after
+# the window starts at 1 us. From 2.505 us it first rises from 51.2 uA by the same
+# triangle, away from the final 51.1 uA, and drops to it at 2.545 us: excursion 40 LSB
+# taken from the start, settled at 44.83 ns (the last 1 ns segment, 51.4 to 51.1 uA, leaves
+# the band at 0.83 ns), area 0.8 + 0.1 uA x 39 ns and that segment, 0.8395 LSB x us.
+proc carry {t} {
+    if {$t < 1.005e-6 - 1e-13} { return 51.1e-6 }
+    if {$t < 2.5e-6} { return [expr {51.2e-6 + [triangle $t 1.025e-6 20e-9 4e-6]}] }
+    if {$t < 2.545e-6 - 1e-13} { return [expr {51.2e-6 + [triangle $t 2.525e-6 20e-9 4e-6]}] }
+    return 51.1e-6
+}
+set times {}
+for {set n 0} {$n <= 400} {incr n} { lappend times [expr {$n * 10e-9}] }
+foreach edge {1e-6 2.5e-6} {
+    for {set n 1} {$n < 100} {incr n} { lappend times [expr {$edge + $n * 1e-9}] }
+}
+set rows {}
+foreach t [lsort -real -unique $times] { lappend rows [list $t [expr {-[carry $t]}]] }
+put steps_carry.txt {time i(vpin)} $rows
