@@ -1,9 +1,9 @@
 * ikatrim_clamp: sinks a servo node's excess to VSS once it rises about 50 mV above VREF
 
 .subckt ikatrim_clamp N VREF VBA VDD VSS
-* Comparator pair, weak inversion. The VREF side is four times wider, so the pair balances
-* with N about nUt ln 4 (40 to 60 mV) above VREF, a threshold that follows VREF and the
-* temperature but not the process. VREF sees only gates
+* Comparator pair near weak inversion. The VREF side is four times wider, so the pair
+* balances with N about 60 mV above VREF whatever the process, and the threshold follows
+* VREF. VREF sees only gates
 xm1 P N S VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2 VDD VREF S VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3 VDD VREF S VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -37,9 +37,9 @@ xk6 G VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 xk7 G VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk8 G VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Clamp, 20 times the diode, sinks 50 uA about 30 mV above the threshold and 150 uA at
-* most, more than the master's full scale. The diode gives G a low impedance, so the
-* clamp's own loop through N has one integrator
+* Clamp, 20 times the diode. It sinks 50 uA within 20 mV of the threshold and about
+* 250 uA at most, well above the master's full scale. The diode gives G a low impedance,
+* so the clamp's own loop through N has one integrator
 xd G G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc N G VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 .ends ikatrim_clamp
