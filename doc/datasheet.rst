@@ -259,6 +259,10 @@ Runs:
 - P: ``make datasheet-plots`` on the sources of commit 1b7a8cc, nominal sample (the curves
   below). The model's output conductance has been taken across the pin's range since then,
   which moves its sweep by less than 1e-5 LSB.
+- S: ``signoff sim signoff/ikatrim.toml BENCH --corner C --samples 0 -j 1`` for settle
+  (also with ``--samples 4``) and top at tt, ss_cold and ff_hot, on the circuit of commit
+  abde67a with the node clamps, run outside CI. The other rows have not been rerun in CI
+  with the clamps.
 
 Over 100 seeds at each corner (run M, the model) no sample misses DNL or INL, but the worst
 INL comes close: 0.998 LSB at ss_cold, 0.919 LSB at tt and 0.842 LSB at ff_hot, against 1 LSB.
@@ -277,8 +281,8 @@ Other figures
      - 3.16 uA to 4.15 uA
      - R, linearity, every sample
    * - supply current at code 1023, tt
-     - 0.375 mA
-     - R, top
+     - 0.400 mA with the node clamps (0.375 mA in run R, without them)
+     - S, top
    * - core area as drawn
      - 0.144 mm2 (144,281 um2)
      - R, ikatrim_core
@@ -289,12 +293,53 @@ Other figures
      - 41.2 pA/sqrt(Hz) at 1 kHz, 17.1 at 10 kHz, 12.9 at 100 kHz, 16.6 at 1 MHz
      - P, benches/noise.sp
 
+Large steps and the carry
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Codes loaded through the register, pin through 1 kohm to 0.9 V with 2 pF, nominal sample,
+run S. The settling time is to 0.5 LSB of final. The excursion is the largest distance from
+final once the pin has reached it, or beyond the old level before that. The glitch area is
+the integral of the distance from final up to the settling time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 768 to 0, settling / excursion
+     - 1.30 us / 37 LSB
+     - 1.38 us / 42 LSB
+     - 1.36 us / 33 LSB
+   * - 0 to 1023
+     - 1.56 us / 60 LSB
+     - 1.63 us / 55 LSB
+     - 1.58 us / 57 LSB
+   * - 1023 to 0 (and reset)
+     - 1.41 us / 37 LSB
+     - 1.46 us / 40 LSB
+     - 1.49 us / 37 LSB
+   * - 512 to 511, excursion / area / settling
+     - 36 LSB / 0.68 LSB x us / 0.061 us
+     - 36 LSB / 0.60 LSB x us / 0.047 us
+     - 32 LSB / 0.74 LSB x us / 0.072 us
+   * - 511 to 512
+     - 42 LSB / 0.79 LSB x us / 0.063 us
+     - 40 LSB / 0.67 LSB x us / 0.074 us
+     - 40 LSB / 0.89 LSB x us / 0.064 us
+
+Over four mismatch samples the worst of the three large steps is 1.63 us (ss_cold sample 3),
+against the 2 us of the project's row settling_large. The reset was not simulated on its
+own; it clears the register, and the switches then move as on a load of code 0.
+
 The noise figures are an estimate from ngspice's ``.noise`` at the operating point, with
 the logic static and the pin held through 1 kohm: ngspice has no periodic noise analysis,
 and its devices are silent in a transient.
 
 The model is static. It gives the final pin current of a code at once, while the circuit
-takes up to 1.30 us to settle within 0.5 LSB after a load (row settling).
+takes up to 1.30 us to settle within 0.5 LSB after a load (row settling), and up to 1.63 us
+after a step that empties a servo node (run S).
 
 Curves
 ------

@@ -679,3 +679,185 @@ could not see it, since its pin stays near 0.9 V to 1.0 V. The conductance is no
 from about 0.2 V to 1.0 V on the pin, and the bench prints the spread it implies
 (``compliance_lsb``, 0.223 LSB at ss_cold against the bench's 0.21, scratch run, nominal
 sample).
+
+Large steps
+-----------
+
+A step that takes most of the code off a node leaves that node's master feeding its old
+current into it. Servo A must raise gate line A by about 0.12 V to cut 102 uA, and almost all
+of that charge comes through the 23 pF Miller capacitor, so NA climbs with the gate line, by
+0.17 V to 0.19 V on 1023 to 0. Once the code is gone only the 3.6 uA bleed pulls NA back, the
+copy is cut off meanwhile, and the pin overshoots when the loop finally takes over. Before
+the clamp the 1023 to 0 step took 7.5 us to settle at tt and ff_hot, with the pin up to 225
+LSB away from final. 0 to 1023 does the same to NB, whose rise reaches the pin through the
+ladder, and a reset is the same as loading code 0. More gate drive would only lift the node
+further, so we stop the node from running away instead of helping it back.
+
+Node clamp
+~~~~~~~~~~
+
+ikatrim_clamp hangs on each servo node (``xca`` on NA, ``xcb`` on NB in ikatrim_converter)
+and sinks current from it to VSS once the node is about 57 mV above VREF. It is a small
+comparator with a current output. An nfet pair compares the node with VREF, and the VREF side
+is four times wider, so the pair balances with the node above VREF. The node side's drain
+current is mirrored four times by lvt pfets into G, against a sink of 12.8 uA (eight
+amplifier units on VBA), which is the mirrored current at balance. Below the threshold the
+sink is in triode and holds G near 50 mV. Above it the surplus flows into a diode that the
+clamp device mirrors twenty times onto the node. On 1023 to 0 at ff_hot NA peaks 0.12 V
+above VREF for about 20 ns and then sits near 70 mV above it while the clamp carries the
+master's excess and servo A raises the gate line at its own rate. The clamp lets go after
+about 0.7 us and NA is back at VREF after 1.3 us, while the pin settles as after a small
+step (from a scratch copy of the settle deck that writes out NA, gate line A and G). The pin
+never sees the clamp, since it is on the node and not on the copy.
+
+The threshold follows VREF and hardly moves with the corner, and VREF sees only gates. The
+node sits at VREF whenever the code is steady, so the clamp leaks the same current at every
+code. Its leakage only adds to the zero-code output, and at most 0.53 nA at ff_hot it is
+0.005 LSB. From the clamp's own bench (``signoff sim signoff/plots/ikatrim_plots.toml clamp
+--corner C --samples 0``, circuit of commit abde67a, VBA from four unit devices at 6.4 uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - node above VREF for 1 uA (mV)
+     - for 50 uA (mV)
+     - leakage at VREF (nA)
+   * - tt
+     - 57.1
+     - 72.4
+     - 0.005
+   * - ss_cold
+     - 57.2
+     - 70.2
+     - 0.001
+   * - ff_hot
+     - 59.8
+     - 78.9
+     - 0.49
+   * - ff_hot, 8 samples (``--samples 8``)
+     - 56.8 to 65.4
+     - 76.9 to 85.8
+     - 0.44 to 0.53
+
+Each clamp draws about 12 uA from VDD. Supply current at code 1023 (top, nominal sample)
+went from 0.375 mA to 0.400 mA at tt, 0.393 mA at ss_cold and 0.406 mA at ff_hot. The clamps
+are off at the servo_ac operating point and sit on the servo node side of its node probes;
+the worst phase margin, nominal sample, reads 69.8 degrees at tt, 69.2 at ss_cold and 67.2 at
+ff_hot (``signoff sim signoff/ikatrim.toml servo_ac --corner C --samples 0``).
+
+Figures
+~~~~~~~
+
+The settle bench now adds 768 to 0, 0 to 1023 and 1023 to 0 after its four small steps, and
+then the carry both ways (512 to 511 and 511 to 512), all loaded through the register. For
+each step scripts/steps.tcl prints the settling time to 0.5 LSB and the largest excursion
+beyond final. An excursion counts from the moment the pin has come within 0.5 LSB of final or
+passed it. Before that only a move beyond the old level, away from final, counts, taken from
+the old level. For the carry it also prints the glitch area, the integral of the distance
+from final up to the settling time.
+
+Nominal sample, settling time in us and excursion in LSB, before the clamp and with it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tt before
+     - tt with clamp
+     - ss_cold before
+     - ss_cold with clamp
+     - ff_hot before
+     - ff_hot with clamp
+   * - 768 to 0
+     - 5.15, 172
+     - 1.30, 37
+     - 1.35, 40
+     - 1.38, 42
+     - 7.45, 132
+     - 1.36, 33
+   * - 0 to 1023
+     - 3.32, 112
+     - 1.56, 60
+     - 1.57, 51
+     - 1.63, 55
+     - 3.14, 133
+     - 1.58, 57
+   * - 1023 to 0
+     - 7.51, 225
+     - 1.41, 37
+     - 1.49, 40
+     - 1.46, 40
+     - 7.53, 147
+     - 1.49, 37
+
+The carry is left as it was. Nominal sample, excursion in LSB, glitch area in LSB x us and
+time to 0.5 LSB in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tt before
+     - tt with clamp
+     - ss_cold before
+     - ss_cold with clamp
+     - ff_hot before
+     - ff_hot with clamp
+   * - 512 to 511
+     - 36.4, 0.68, 0.060
+     - 36.3, 0.68, 0.061
+     - 36.5, 0.60, 0.047
+     - 36.3, 0.60, 0.047
+     - 32.5, 0.74, 0.072
+     - 32.4, 0.74, 0.072
+   * - 511 to 512
+     - 42.0, 0.79, 0.064
+     - 41.8, 0.79, 0.063
+     - 40.3, 0.66, 0.043
+     - 40.1, 0.67, 0.074
+     - 39.6, 0.89, 0.064
+     - 39.6, 0.89, 0.064
+
+"With clamp" is ``signoff sim signoff/ikatrim.toml settle --corner C --samples 0 -j 1`` on
+the circuit of commit abde67a (the later commits change comments and documents only).
+"Before" is the circuit of commit f72cb24 in a scratch copy of this settle deck whose large
+steps were each given 10 us, since 3.5 us windows cannot hold a 7.5 us settling, put through
+scripts/steps.tcl with the same windows stretched to match. The 511 to 512 step at ss_cold
+now reaches 0.5 LSB at 0.074 us in place of 0.043 us; the glitch itself is unchanged.
+
+Over four samples (``--samples 4``) the row settling_large reads 1.56 us at tt (sample 4),
+1.63 us at ss_cold (sample 3) and 1.60 us at ff_hot (sample 2), against 2 us. The rows
+settling and settling_steps read 1.26, 1.30 and 1.28 us in the same runs, as before. The
+reset was not run on its own. It clears the register, and the switches then move exactly as on
+a load of code 0.
+
+A slow clamp passed a bump to the pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clamp had a 3.2 uA tail and a 6.4 uA threshold sink (commit 9cfd6f9). It met the
+new row (1.62 us at ss_cold sample 4 and 1.61 us at ff_hot sample 3, ``--samples 4``), but
+the 768 to 256 step at ff_hot now rose 6.1 uA above final about 80 ns after the load, an
+excursion of 61 LSB where the circuit without clamps gave 38. A scratch copy of the settle
+deck that writes out NA, gate line A and G shows why. NA rose to 70 mV above VREF before G
+came up, and the clamp then pulled NA back by 19 mV below its peak. Gate line A followed NA
+through the Miller capacitor and the copy passed it to the pin. With the tail and the sink
+doubled the clamp keeps up, and the same step reads 34 LSB at ff_hot with its settling
+unchanged (1.20 us), for 6 uA more from VDD in each clamp.
+
+A short mirror turned the clamp on too early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To speed up the first clamp its lvt mirror went from W 4 L 1 to W 2 L 0.5. The short devices
+source more than four times the pair's current at rest, so G rested at 0.12 V and the leakage
+at ff_hot rose from 0.55 nA to 2.3 nA. On 768 to 256 the clamp already held NA near 30 mV
+above VREF, where the gate line needs NA to rise with it, and at ff_hot the large steps took 2.04 us (768 to 0), 1.83 us (0 to 1023) and 2.21 us (1023 to 0), nominal sample.
+The mirror went back to W 4 L 1.
+
+A plain step read an excursion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first excursion measure counted every distance from final after the pin came within the
+settling band. A plain exponential then read up to 0.5 LSB, the width of the band at the
+first point inside it. Distances inside the band no longer count, so a step that never leaves
+the band again reads 0, and the tests include such a step.

@@ -25,6 +25,7 @@ their node with VREF.
       IOUT           NA ─ bleeds     NB ─ bleeds
       (load)           │ servo A       │ servo B          NA, NB on the + inputs;
        │               │  - on VREF    │  - on VREF       first stage current into GA, GB
+       │               │ clamp A       │ clamp B          sink to VSS above VREF + 57 mV
        ┌───────────────┴───────────────┴──────────────────────────┐
        │ 14 pfet_01v8_lvt switch pairs, wells on NA and NB         │
        │ 7 x 128-LSB units | 64-LSB middle | 64-LSB root and R-2R  │
@@ -36,6 +37,12 @@ their node with VREF.
 A code reaches the array through ikatrim_ctrl, a 10-bit register with an asynchronous reset
 to code 0, so every switch moves after one clock edge. doc/datasheet.rst is the datasheet.
 
+A step that takes most of the code away from a node (1023 to 0 empties NA, 0 to 1023 empties
+NB, and a reset does the same as 1023 to 0) leaves that node's master feeding full scale
+into it until the gate line has climbed. A clamp on each node sinks that excess to VSS once
+the node is about 57 mV above VREF, so the node never runs away and the loop settles as on a
+small step. At VREF the clamp is off and leaks under 1 nA at 105 C.
+
 ## Blocks
 
 | block | file | contents |
@@ -44,6 +51,7 @@ to code 0, so every switch moves after one clock edge. doc/datasheet.rst is the 
 | ikatrim_servo | spice/ikatrim_servo.spice | first stage of the servo op-amp: nfet pair (W 200 L 5) with a folded cascode output, lvt fold sources on resistors and a degenerated nfet mirror, plus or minus 6.4 uA into the gate line |
 | ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 500 L 1.58), the copy's lvt cascode (W 640 L 3.25), short master cascodes (W 100 L 0.5), the 23 pF Miller capacitors with 0.7 kohm, and 8 pF on gate line B |
 | ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP from an lvt replica of the copy cascode whose source a divider holds near 0.35 V below VDD, VBA for the servo tails, and VBS, VBC for the fold sources and cascodes |
+| ikatrim_clamp | spice/ikatrim_clamp.spice | one on NA and one on NB: an nfet pair (VREF side four times wider) whose lvt mirror drives a diode and a 20-times nfet clamp from the node to VSS, above a 12.8 uA threshold sink; 12 uA from VDD each |
 | ikatrim_ctrl | rtl/ikatrim_ctrl.sv | 10-bit code register with LOAD, CLK and an asynchronous active-low reset to code 0, synthesised to ten dfrtp flip-flops and ten hold muxes by scripts/synth_logic.tcl and written out as SPICE (build/logic/ikatrim_ctrl.spice) |
 | ikatrim_decode | rtl/ikatrim_decode.sv | code to 14 complementary switch drives, synthesised to 34 sky130_fd_sc_hd cells by the same script (build/logic/ikatrim_decode.spice) |
 | ikatrim_converter, ikatrim_dac | spice/ikatrim_dac.spice | ikatrim_converter wires the decoder and the analog blocks and carries the estimated wire loads of the blocks that are not drawn; ikatrim_dac, the top level, puts the register ahead of it |
@@ -135,7 +143,7 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 | core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | about 10 s |
 | compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | 3 to 12 s |
 | servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 52 to 75 s |
-| settle | settling, settling_steps | codes loaded through the register: 256 to 768, 768 to 256, 287 to 799, 799 to 287; scripts/steps.tcl | 42 to 55 s |
+| settle | settling, settling_steps, settling_large | codes loaded through the register: 256 to 768, 768 to 256, 287 to 799, 799 to 287, then 768 to 0, 0 to 1023, 1023 to 0 and the carry both ways (512 to 511, 511 to 512); scripts/steps.tcl prints settling, the largest excursion beyond final and, for the carry, the glitch area | 45 to 50 s run alone, not yet timed in CI |
 | top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 47 to 65 s |
 | startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded | 25 to 34 s |
 | offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 6 to 10 s |
