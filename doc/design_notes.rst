@@ -742,9 +742,11 @@ code. Its leakage only adds to the zero-code output, and at most 0.53 nA at ff_h
 
 Each clamp draws about 12 uA from VDD. Supply current at code 1023 (top, nominal sample)
 went from 0.375 mA to 0.400 mA at tt, 0.393 mA at ss_cold and 0.406 mA at ff_hot. The clamps
-are off at the servo_ac operating point and sit on the servo node side of its node probes;
-the worst phase margin, nominal sample, reads 69.8 degrees at tt, 69.2 at ss_cold and 67.2 at
-ff_hot (``signoff sim signoff/ikatrim.toml servo_ac --corner C --samples 0``).
+are off at the servo_ac operating point and sit on the servo node side of its node probes.
+The worst phase margin, nominal sample, reads 69.8 degrees at tt, 69.2 at ss_cold and 67.2
+at ff_hot, against 69.9, 69.4 and 67.2 on the circuit of commit f72cb24 (``signoff sim
+signoff/ikatrim.toml servo_ac --corner C --samples 0`` on each, and top for the supply
+current).
 
 Figures
 ~~~~~~~
