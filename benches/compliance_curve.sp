@@ -20,7 +20,11 @@ rd7 vrs d7 1k
 rd8 vrs d8 1k
 rd9 vrs d9 1k
 
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_converter
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 pwr pwr_n vdd 0 ikatrim_converter
+
+* powered up, both enable polarities through buffers as the register drives them
+xbufpwr vrs 0 0 vrs vrs pwr sky130_fd_sc_hd__buf_2
+xbufpwrn 0 0 0 vrs vrs pwr_n sky130_fd_sc_hd__buf_2
 
 * ngspice reads the kit in HSPICE compatibility, and there it solves every point of a .dc
 * sweep as a new operating point, by gmin stepping from the start. With an event-driven

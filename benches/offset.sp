@@ -32,7 +32,11 @@ rd7 s7 d7 1k
 rd8 s8 d8 1k
 rd9 s9 d9 1k
 
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_converter
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 pwr pwr_n vdd 0 ikatrim_converter
+
+* powered up, both enable polarities through buffers as the register drives them
+xbufpwr vdd 0 0 vdd vdd pwr sky130_fd_sc_hd__buf_2
+xbufpwrn 0 0 0 vdd vdd pwr_n sky130_fd_sc_hd__buf_2
 
 * each operating point needs gmin stepping, as in the linearity sweep
 .option klu noopiter

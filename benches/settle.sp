@@ -12,7 +12,7 @@ cpin pin 0 2p
 
 * The DAC comes ahead of the buffers below, so a seed draws the same mismatch in its
 * devices as in the linearity and model benches
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n en vdd 0 ikatrim_dac
 
 * register interface, each line through a buffer of the standard cells
 * Codes are loaded at 0.2 us (256), 2 us (768), 5.5 us (256), 9 us (287), 12.5 us (799) and
@@ -37,6 +37,7 @@ vd9 s9 0 pwl(0 0 1995n 0 1995.1n {vdd} 5495n {vdd} 5495.1n 0 12495n 0 12495.1n {
 vd8 s8 0 pwl(0 0 195n 0 195.1n {vdd})
 vd0 s0 0 pwl(0 0 8995n 0 8995.1n {vdd})
 xbufreset sreset 0 0 vrs vrs rst_n sky130_fd_sc_hd__buf_2
+xbufen vrs 0 0 vrs vrs en sky130_fd_sc_hd__buf_2
 xbufload sload 0 0 vrs vrs load sky130_fd_sc_hd__buf_2
 xbufclk sclk 0 0 vrs vrs clk sky130_fd_sc_hd__buf_2
 xbuf9 s9 0 0 vrs vrs d9 sky130_fd_sc_hd__buf_2

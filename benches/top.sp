@@ -12,7 +12,7 @@ cpin pin 0 2p
 
 * The DAC comes ahead of the buffers below, so a seed draws the same mismatch in its
 * devices as in the linearity and model benches
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n en vdd 0 ikatrim_dac
 
 * register interface, each line through a buffer of the standard cells
 * A code is loaded every 3 us from 1 us. D and LOAD move on the falling clock edge half a
@@ -41,6 +41,7 @@ vd1 s1 0 pwl(0 0 9995n 0 9995.1n {vdd} 12995n {vdd} 12995.1n 0 18995n 0 18995.1n
 vd8 s8 0 pwl(0 0 6995n 0 6995.1n {vdd} 12995n {vdd} 12995.1n 0 15995n 0 15995.1n {vdd})
 vd9 s9 0 pwl(0 0 12995n 0 12995.1n {vdd})
 xbufreset sreset 0 0 vrs vrs rst_n sky130_fd_sc_hd__buf_2
+xbufen vrs 0 0 vrs vrs en sky130_fd_sc_hd__buf_2
 xbufload sload 0 0 vrs vrs load sky130_fd_sc_hd__buf_2
 xbufclk sclk 0 0 vrs vrs clk sky130_fd_sc_hd__buf_2
 xbuf0 s0 0 0 vrs vrs d0 sky130_fd_sc_hd__buf_2

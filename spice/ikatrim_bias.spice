@@ -38,12 +38,18 @@ xa4 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58
 * replica current, so it hardly moves with the resistor corner. A drop set by the replica
 * current alone fell to 0.27 V with low resistors and put the copy at the edge of saturation.
 * The divider draws about 17 uA
-xrp VDD PS VSS sky130_fd_pr__res_high_po w=2.85 l=131
+xrp PT PS VSS sky130_fd_pr__res_high_po w=2.85 l=131
 xrq PS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=658
 xcp VCP VCP PS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=3.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
 xsc VCP VCN SC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhc SC IREF SR VSS sky130_fd_pr__nfet_01v8 w=32 l=10 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 xhr SR VSS VSS sky130_fd_pr__res_high_po w=2.85 l=272.5
+
+* divider header for power-down
+* Its gate is PB, so it opens the divider when power-down pulls PB to VDD and the block
+* needs no enable port. Awake it has the Vsg of xp0 at 50 times xp0's W/L, so it sits deep
+* in triode at about 0.2 kohm against the divider's 90 kohm at every corner
+xph PT PB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 
 * servo fold sources: replica of one source with its resistor, at 6.4 uA, the same W and L
 xsr VDD SS VSS sky130_fd_pr__res_high_po w=2.85 l=410
