@@ -38,6 +38,9 @@ rd5 d5 0 1k
 rd6 d6 0 1k
 rd7 d7 0 1k
 
+* Gear, because trapezoidal integration leaves i(vdd) ringing by 23 uA from point to point
+* once asleep; the mean over the window is the same within 0.1 nA
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale

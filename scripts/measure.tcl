@@ -230,6 +230,20 @@ proc measure::settle {t y t0 band tfinal {tend ""}} {
     dict create settle [expr {$tc - $t0}] final $final start [lindex $ys 0]
 }
 
+# Largest excursion of y above final over t0 <= t <= tend, in units of lsb. Returns dict
+# excursion and at (the time of the peak).
+proc measure::excursion {t y t0 tend final lsb} {
+    if {$lsb <= 0} { fail "lsb must be positive" }
+    set peak ""; set at ""
+    foreach ti $t yi $y {
+        if {$ti < $t0} continue
+        if {$ti > $tend} break
+        if {$peak eq "" || $yi > $peak} { set peak $yi; set at $ti }
+    }
+    if {$peak eq ""} { fail "no points between $t0 and $tend" }
+    dict create excursion [expr {($peak - $final) / $lsb}] at $at
+}
+
 # Transfer error over the codes given: max |I(code) - I(0) - code*lsb| in % of
 # full scale (1023*lsb).
 proc measure::transfer {codes currents lsb} {

@@ -140,6 +140,24 @@ bad steps_missing_file steps [list --step a_us:1e-6:5e-6 [c no_such_file.txt]] "
 bad steps_non_numeric steps {--time code --step a_us:1e-6:5e-6 nonnum.txt} "not a number"
 bad steps_missing_column steps {--col i(vx) --step a_us:1e-6:5e-6 steps_a.txt} "no column 'i(vx)'"
 
+# --- startup ---
+set windows {--ramp 2e-6:19.9e-6 --wake 24e-6:40e-6}
+ok startup_ramp_worse startup [list {*}$windows startup_a.txt] [list \
+    ramp_us [expr {log(1536)}] 0.005  wake_us [expr {log(40)}] 0.005  ready_us [expr {log(1536)}] 0.005 \
+    wake_excursion_lsb 20 0.01  ramp_final_ua 76.8 1e-3  wake_final_ua 76.8 1e-3]
+ok startup_wake_worse startup [list {*}$windows startup_b.txt] [list \
+    ramp_us [expr {0.2 * log(1536)}] 0.005  wake_us [expr {2 * log(60)}] 0.06  ready_us [expr {2 * log(60)}] 0.06 \
+    wake_excursion_lsb 30 0.03]
+ok startup_half_lsb startup [list --lsb 50e-9 {*}$windows startup_a.txt] {wake_excursion_lsb 40 0.02}
+bad startup_not_settled startup [list {*}$windows startup_slow.txt] "wake: did not settle"
+bad startup_no_wake startup {--ramp 2e-6:19.9e-6 startup_a.txt} "--wake is required"
+bad startup_garbled_window startup {--ramp 2e-6 --wake 24e-6:40e-6 startup_a.txt} "T0:TEND expected"
+bad startup_windows_swapped startup {--ramp 24e-6:40e-6 --wake 2e-6:19.9e-6 startup_a.txt} "starts before"
+bad startup_no_step startup {--ramp 20.5e-6:23.9e-6 --wake 24e-6:40e-6 startup_a.txt} "ramp: no step"
+bad startup_missing_file startup [list {*}$windows [c no_such_file.txt]] "no such file"
+bad startup_non_numeric startup [list {*}$windows nonnum.txt] "not a number"
+bad startup_missing_column startup [list --col i(vx) {*}$windows startup_a.txt] "no column 'i(vx)'"
+
 # --- transfer ---
 ok transfer_worst_first_neg transfer {trans_a.txt} [list transfer_error_pct [expr {0.8 / 102.3 * 100}] 1e-6 worst_code 1 0]
 ok transfer_worst_last_pos transfer {trans_b.txt} [list transfer_error_pct [expr {0.9 / 102.3 * 100}] 1e-6 worst_code 1023 0]

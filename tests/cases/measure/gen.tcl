@@ -108,6 +108,30 @@ put steps_a.txt {time i(vpin)} [steps {0.2e-6 0.15e-6 0.12e-6 0.25e-6}]
 put steps_b.txt {time i(vpin)} [steps {0.25e-6 0.15e-6 0.12e-6 0.2e-6}]
 put steps_slow.txt {time i(vpin)} [steps {0.2e-6 0.15e-6 1.5e-6 0.2e-6}]
 
+# startup: 20 ns grid over 0..40 us at 768 (76.8 uA). The supply ramp's edge at 2 us
+# rises with tau1, EN is low from 20 us to 24 us, and the wake-up starts e above final
+# and falls with tau2. Band 50 nA: ramp tau1*ln(1536), wake tau2*ln(e/50 nA).
+proc startup {tau1 tau2 e} {
+    set f 76.8e-6
+    set rows {}
+    for {set n 0} {$n <= 2000} {incr n} {
+        set t [expr {$n * 20e-9}]
+        if {$t < 2e-6 || ($t >= 20e-6 && $t < 24e-6)} {
+            set y 0.0
+        } elseif {$t < 20e-6} {
+            set y [expr {$f * (1 - exp(-($t - 2e-6) / $tau1))}]
+        } else {
+            set y [expr {$f + $e * exp(-($t - 24e-6) / $tau2)}]
+        }
+        lappend rows [list $t $y]
+    }
+    return $rows
+}
+# ramp worse, then wake-up worse; in startup_slow the wake-up is still moving at the end
+put startup_a.txt {time i(vpin)} [startup 1e-6 1e-6 2e-6]
+put startup_b.txt {time i(vpin)} [startup 0.2e-6 2e-6 3e-6]
+put startup_slow.txt {time i(vpin)} [startup 0.2e-6 6e-6 20e-6]
+
 # loop gains, 20 points a decade. Complex T from numerator / product of
 # (j f/fz) integrator and (1 + j f/fp) poles.
 proc lg {file header f0 f1 k nint poles} {
