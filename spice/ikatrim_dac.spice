@@ -17,7 +17,6 @@ xmir GA GB VCP DA DB DC NA NB NA NB IOUT VDD ikatrim_mirror
 * power-down switches last, so the blocks above draw the same mismatch for a seed as in
 * the model's block bench
 xpwr PWR PWR_N IREF VCN VBA VBP VCP VBS VBC GA GB NA NB VDD VSS ikatrim_power
-xdump PWR VBA NA VREF DC VDD VSS ikatrim_dump
 
 * estimated wire loads
 cwna NA VSS 150f
