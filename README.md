@@ -30,7 +30,7 @@ their node with VREF.
        │ 7 x 128-LSB units | 64-LSB middle | 64-LSB root and R-2R  │
        │ cascoded nfet_01v8 sources, res_high_po degeneration      │
        └───────────────────────────────────────────────────────────┘
- D[9:0], LOAD, CLK, RST_N ─ ikatrim_ctrl ─ ikatrim_decode (sky130_fd_sc_hd) ─ SW_A_N[13:0], SW_B_N[13:0]
+ D[9:0], LOAD, CLK, RST_N, EN ─ ikatrim_ctrl ─ ikatrim_decode (sky130_fd_sc_hd) ─ SW_A_N[13:0], SW_B_N[13:0]
 ```
 
 A code reaches the array through ikatrim_ctrl, a 10-bit register with an asynchronous reset
@@ -46,6 +46,7 @@ to code 0, so every switch moves after one clock edge. doc/datasheet.rst is the 
 | ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP from an lvt replica of the copy cascode whose source a divider holds near 0.35 V below VDD, VBA for the servo tails, and VBS, VBC for the fold sources and cascodes |
 | ikatrim_ctrl | rtl/ikatrim_ctrl.sv | 10-bit code register with LOAD, CLK and an asynchronous active-low reset to code 0, synthesised to ten dfrtp flip-flops and ten hold muxes by scripts/synth_logic.tcl and written out as SPICE (build/logic/ikatrim_ctrl.spice) |
 | ikatrim_decode | rtl/ikatrim_decode.sv | code to 14 complementary switch drives, synthesised to 34 sky130_fd_sc_hd cells by the same script (build/logic/ikatrim_decode.spice) |
+| ikatrim_power | spice/ikatrim_power.spice | power-down switches: IREF, VBA and VCN to VSS, PB, VCP, VBS, VBC, both gate lines and both servo nodes to VDD; the VCP divider's header sits in ikatrim_bias, gated by PB (design notes, Power-down) |
 | ikatrim_converter, ikatrim_dac | spice/ikatrim_dac.spice | ikatrim_converter wires the decoder and the analog blocks and carries the estimated wire loads of the blocks that are not drawn; ikatrim_dac, the top level, puts the register ahead of it |
 | model | model/ikatrim.sv | real-number SystemVerilog model of the whole DAC, register and decoder RTL included, with its parameters from block benches at each corner and seed (design notes, Real-number model) |
 
@@ -61,6 +62,7 @@ to code 0, so every switch moves after one clock edge. doc/datasheet.rst is the 
 | LOAD | input | load enable |
 | CLK | input | register clock, 100 MHz at most, may stop between loads |
 | RST_N | input | asynchronous reset, active low, to code 0; release it while LOAD is low |
+| EN | input | enable, active high; low powers the analog blocks down, and the register keeps its code |
 
 ## Results
 
@@ -137,7 +139,9 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 | servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 52 to 75 s |
 | settle | settling, settling_steps | codes loaded through the register: 256 to 768, 768 to 256, 287 to 799, 799 to 287; scripts/steps.tcl | 42 to 55 s |
 | top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 47 to 65 s |
-| startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded | 25 to 34 s |
+| startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded; later EN is low for 6 us. scripts/startup.tcl gives the worse of the two start-ups and the wake-up's excursion | not yet timed in CI |
+| power_down | off_supply_current, off_supply_current_hot, off_pin_current | code 768, EN low for 10 us: supply and pin current asleep, NA and NB, and the wake-up time (scripts/settle.tcl) | not yet timed in CI |
+| shared_vref | none, printed only | two copies on one VREF through 1 kohm, one asleep, one at 768, 50 mV of 20 MHz ripple on VDD, run with and without it | not yet timed in CI |
 | offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 6 to 10 s |
 | logic | logic_bench, logic_reset | command bench: the register's testbench and reset test around the model in Icarus (scripts/logic.tcl) | 1 s |
 | flow | flow_slack, flow_violations | command bench: the stock OpenROAD flow on register and decoder, slow and fast corners with a 5 % derate (scripts/flow.tcl) | 137 s |
