@@ -59,6 +59,9 @@ Ports
    * - RST_N
      - input
      - asynchronous reset, active low, clears the register to code 0
+   * - EN
+     - input
+     - enable, active high; low powers the analog blocks down and the register keeps its code
 
 Operating conditions
 --------------------
@@ -295,6 +298,43 @@ and its devices are silent in a transient.
 
 The model is static. It gives the final pin current of a code at once, while the circuit
 takes up to 1.30 us to settle within 0.5 LSB after a load (row settling).
+
+Power-down
+----------
+
+EN low takes the supply current to leakage and the pin current to zero while the register
+keeps its code. The reference may keep driving IREF, which is then sunk to VSS inside the IP.
+After EN rises the pin first carries nothing for about 2.5 us, while IREF recharges the
+array's bias, then overshoots its final current for a few microseconds before it settles.
+A system that needs a clean pin current should wait out the wake-up time below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - supply current with EN low
+     - 0.029 uA
+     - 0.023 uA
+     - 0.081 uA
+   * - pin current with EN low
+     - 0.95 pA
+     - 0.76 pA
+     - 7.8 pA
+   * - EN high until the pin stays within 0.5 LSB, code 768
+     - 9.9 us
+     - 13.8 us
+     - 8.4 us
+   * - largest pin current above final after EN rises, code 768
+     - 139 LSB
+     - 453 LSB
+     - 336 LSB
+
+These come from scratch runs of the power_down and startup benches (``signoff sim
+signoff/ikatrim.toml BENCH --corner CORNER --samples 0``) on the circuit of commit d620c0b,
+nominal sample, with the core extracted. The wake-up time is the startup bench's.
 
 Curves
 ------

@@ -679,3 +679,203 @@ could not see it, since its pin stays near 0.9 V to 1.0 V. The conductance is no
 from about 0.2 V to 1.0 V on the pin, and the bench prints the spread it implies
 (``compliance_lsb``, 0.223 LSB at ss_cold against the bench's 0.21, scratch run, nominal
 sample).
+
+Power-down
+----------
+
+EN low powers every analog block down and leaves the register holding its code. The
+register passes EN on as PWR (through a kit buffer) and PWR_N (through a kit inverter), with
+no clock, and ikatrim_converter takes both. The switches sit in a block of their own,
+ikatrim_power, placed last in ikatrim_converter. That way no other block changes its ports,
+the model's block bench still wires the blocks as before, and the blocks above it draw the
+same mismatch for a seed as they did. The one switch outside it is the header of the VCP
+divider in ikatrim_bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - with EN low
+     - device
+     - why this size
+   * - IREF (VBN)
+     - to VSS
+     - nfet W 2 L 1, gate PWR_N
+     - sinks the reference's 12.8 uA at about 25 mV, since the system may keep driving IREF;
+       L 1 keeps its leakage awake far below a part in 10^4 of IREF, which would scale every
+       branch
+   * - VBA, VCN
+     - to VSS
+     - nfet W 1 L 1
+     - only their own leakage once PB is high
+   * - PB, VCP, VBS, VBC
+     - to VDD
+     - pfet W 1 L 1, gate PWR
+     - only their own gate charge; VBS and VBC go up so that no lvt fold source or cascode
+       is left half on at ff_hot, where the lvt threshold is 0.21 V
+   * - GA, GB
+     - to VDD
+     - pfet W 2 L 0.5
+     - about 20 kohm takes the masters' gates and the Miller capacitors up in about a
+       microsecond; it sits on the gate line itself
+   * - NA, NB
+     - to VDD
+     - pfet W 2 L 1
+     - only leakage asleep; awake its leakage lands on the pin, so L 1
+   * - VCP divider
+     - opened at its top
+     - pfet W 100 L 0.5 in ikatrim_bias, gate PB
+     - see below
+
+With IREF at VSS every array source, keep-alive and bleed is off, and with PB at VDD the
+bias mirror stops feeding VCN and VBA. VBA at VSS turns off the servo tails and the fold
+replicas, and VBS and VBC at VDD turn off the fold sources and fold cascodes. Both gate lines
+at VDD turn off masters A and B and the copy, and VCP at VDD turns off all three cascodes.
+The other nodes (the fold nodes, DA, DB, DC, the replica sources PS, SS and CX) are then
+left between devices that are all off, so none of them is a path from VDD to VSS. Only the
+VCP divider, about 90 kohm from VDD to VSS, would keep drawing 20 uA, and it gets its own
+switch.
+
+The divider's header has its gate on PB rather than on PWR_N, so ikatrim_bias needs no new
+port. Awake, PB is the gate of the bias mirror's diode (xp0, W 8 L 2 at 6.4 uA), and the
+header has 50 times its W/L at the same gate voltage, so it sits deep in triode at about
+0.2 kohm at every corner. That is 0.2 % of the divider and moves VCP by about 1 mV. Asleep,
+PB goes to VDD and the header opens.
+
+We clamp NA and NB to VDD, not to VREF. Clamped to VREF, the 23 pF Miller capacitors would
+sit between VDD and the shared VREF, so entering power-down would push about 50 pC into VREF
+and any ripple on VDD would reach every active copy on it. With NA and NB at VDD both plates
+of each capacitor sit at VDD, and no node rises above VDD, as NA would if it floated while the
+gate lines rise. An EN switch in each Miller path would keep the capacitors' charge for the
+wake-up, but only on the gate-line side of the capacitor, since on the NA side the open plate
+rises to about NA + 1.1 V, above VDD. That switch would need a new port on ikatrim_mirror,
+and the model's block bench wires that block directly, so we did not build it.
+
+Results
+~~~~~~~
+
+Nominal sample, schematic blocks with the extracted core, commit d620c0b for the circuit
+(the rows and documents changed after it). The figures come from ``signoff sim
+signoff/ikatrim.toml BENCH --corner CORNER --samples 0 -j 1``, with BENCH power_down, startup
+or shared_vref as named in the first column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - supply current with EN low, uA (power_down)
+     - 0.029
+     - 0.023
+     - 0.081
+     - 1 at tt, 10 at ff_hot
+   * - pin current with EN low, pA (power_down)
+     - 0.95
+     - 0.76
+     - 7.8
+     - 0.1 uA
+   * - NA and NB with EN low, V (power_down)
+     - 1.80, 1.80
+     - 1.62, 1.62
+     - 1.98, 1.98
+     -
+   * - EN high until the pin stays within 0.5 LSB, us (power_down)
+     - 9.76
+     - 13.80
+     - 8.39
+     -
+   * - supply ramp / EN wake-up / ``ready_us``, us (startup)
+     - 8.03 / 9.85 / 9.85
+     - 11.92 / 13.78 / 13.78
+     - 6.64 / 8.38 / 8.38
+     - 20
+   * - wake-up excursion above final, LSB (startup)
+     - 139
+     - 453
+     - 336
+     -
+   * - supply current awake at code 768, mA (power_down)
+     - 0.350
+     - 0.344
+     - 0.354
+     -
+
+The supply current asleep is leakage, and it still falls slowly through the window (19 nA at
+its end at tt). The power_down bench keeps the reference current flowing into IREF, from its
+own supply, so it is not part of that figure.
+
+The wake-up takes as long as it does for two reasons. First, IREF has to charge the gates of
+the whole array, about 80 pF, from the reference's 12.8 uA, which takes about 2 us at tt
+before any branch conducts. Second, the servo sees NA at VDD and holds gate line A high, so
+the master is still off when the array turns on. The array then pulls NA and gate line A down
+together through the Miller capacitor, and the master conducts only after gate line A has
+fallen about 1.1 V, by which time NA is at 0.28 V (tt, 17.3 us in the power_down run, EN
+rising at 15 us). NA stays near 0.48 V for about 2 us and then climbs back to VREF at about
+0.15 V/us, and all through that climb the master carries the Miller capacitor's charge on top
+of the array current. The copy passes it to the pin, up to 94 uA against a final 80.3 uA at
+tt. That is the excursion in the table.
+
+Shared VREF
+~~~~~~~~~~~
+
+With one copy asleep and one at code 768 on a VREF fed through 1 kohm, and 50 mV of 20 MHz
+ripple on VDD, the active copy's mean pin current moves by 1.56 LSB at tt, and its pin ripples
+by 374 LSB peak to peak. VREF itself ripples by 19.7 mV peak to peak. The same run without
+the sleeping copy (a scratch copy of the deck with that instance deleted) gives 1.63 LSB,
+372 LSB and 22.3 mV, so the sleeping copy adds nothing, and the VREF ripple comes from the
+active copy itself. Both figures belong to the supply-rejection work on the active copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shared_vref
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mean shift of the active pin, LSB
+     - 1.56
+     - SS_SHIFT
+     - FF_SHIFT
+   * - peak-to-peak ripple of the active pin, LSB
+     - 374
+     - SS_PP
+     - FF_PP
+   * - VREF ripple, mV peak to peak
+     - 19.7
+     - SS_VREF
+     - FF_VREF
+
+The locked rows with EN held high read as before: phase margin 69.9, 69.4 and 67.2 degrees
+(servo_ac), worst settling SETTLE_TT, SETTLE_SS and SETTLE_FF us (settle), transfer error
+0.267, 0.231 and 0.297 % and supply current 0.375, 0.370 and 0.380 mA (top), and
+compliance 0.172, 0.221 and 0.158 LSB at tt, ss_cold and ff_hot (nominal sample).
+
+Failures met
+~~~~~~~~~~~~
+
+**Supply current asleep rang from point to point.** The first power_down runs read i(vdd)
+alternating between +23 uA and -23 uA at every time step once asleep, a trapezoidal
+integration artefact on a supply with large capacitors across it. The mean over the window
+was right (28.5 nA at tt), but a mean of a ringing trace is not a figure we want to judge.
+The bench now runs with ``.option method=gear``, which gives a smooth trace and 28.6 nA
+(``signoff sim signoff/ikatrim.toml power_down --corner tt --samples 0``, before and after).
+
+**The wake-up excursion is far above 1 LSB.** It is 139 LSB at tt, 453 LSB at ss_cold and
+336 LSB at ff_hot (startup, nominal sample, table above). We tried a dump path at the copy's
+drain (commit 3316601, ikatrim_dump). A comparator with a 4 to 1 input pair on a 1.6 uA tail
+from VBA watched NA against VREF, and two NAND cells and a flip-flop with asynchronous set
+turned an lvt pfet from DC to VSS on while asleep and off at the first rise of the comparator
+after NA had fallen below its threshold. With its gate at VSS the dump device pulled DC below
+VCP, so the copy's own cascode turned off and the copy's current went to VSS. At tt it held
+the pin at zero until NA was about 60 mV below VREF, which cut the charge above final from
+29.4 pC to 1.7 pC (the pin current above final, integrated from the wake-up's trace). But its peak rose from 139 to 177 LSB at the release, where NA
+was still climbing and DC had to rise by 0.57 V, and the wake-up time stayed at 9.85 us
+(startup at tt). Worse, top at ss_cold kept the pin near zero at every code (35 nA at code
+1023), so the flip-flop had come out of the operating point in its dump state, and nothing
+clears that state while EN stays high from power-up. The converter has no reset of its own to clear it
+with, so we took the dump path out again (commit d620c0b). A dump path that works needs a
+power-on reset and a release that waits until NA is within a few mV of VREF, which a
+comparator with a safe offset cannot tell. The excursion stands as a figure.
