@@ -47,8 +47,8 @@ xcore na nb da db dc iref vcn
 xbias iref vcn vcp vba vbp vbs vbc vdd 0 ikatrim_bias
 xsa na vref ga vba vbs vbc vdd 0 ikatrim_servo
 xsb nb vref gb vba vbs vbc vdd 0 ikatrim_servo
-xmir gam gbm vcp da db dc nam nbm nma nmb pin vdd ikatrim_mirror
-xpwr pwr pwr_n iref vcn vba vbp vcp vbs vbc gam gbm na nb nma nmb vdd 0 ikatrim_power
+xmir gam gbm vcp da db dc nam nbm na nb pin vdd ikatrim_mirror
+xpwr pwr pwr_n iref vcn vba vbp vcp vbs vbc gam gbm na nb vdd 0 ikatrim_power
 cwna na 0 150f
 cwnb nb 0 150f
 cwga gam 0 100f
@@ -62,8 +62,6 @@ cwda da 0 30f
 cwdb db 0 30f
 cwdc dc 0 30f
 cwout pin 0 50f
-cwma nma 0 50f
-cwmb nmb 0 50f
 
 * powered up, both enable polarities through buffers as the register drives them
 xbufpwr vrs 0 0 vrs vrs pwr sky130_fd_sc_hd__buf_2

@@ -13,10 +13,10 @@ xcore NA NB DA DB DC IREF VCN
 xbias IREF VCN VCP VBA VBP VBS VBC VDD VSS ikatrim_bias
 xsa NA VREF GA VBA VBS VBC VDD VSS ikatrim_servo
 xsb NB VREF GB VBA VBS VBC VDD VSS ikatrim_servo
-xmir GA GB VCP DA DB DC NA NB MA MB IOUT VDD ikatrim_mirror
+xmir GA GB VCP DA DB DC NA NB NA NB IOUT VDD ikatrim_mirror
 * power-down switches last, so the blocks above draw the same mismatch for a seed as in
 * the model's block bench
-xpwr PWR PWR_N IREF VCN VBA VBP VCP VBS VBC GA GB NA NB MA MB VDD VSS ikatrim_power
+xpwr PWR PWR_N IREF VCN VBA VBP VCP VBS VBC GA GB NA NB VDD VSS ikatrim_power
 
 * estimated wire loads
 cwna NA VSS 150f
@@ -32,8 +32,6 @@ cwda DA VSS 30f
 cwdb DB VSS 30f
 cwdc DC VSS 30f
 cwout IOUT VSS 50f
-cwma MA VSS 50f
-cwmb MB VSS 50f
 .ends ikatrim_converter
 
 .subckt ikatrim_dac IOUT IREF VREF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 CLK LOAD RST_N EN VDD VSS

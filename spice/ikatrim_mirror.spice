@@ -39,10 +39,8 @@ xfb7 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 0.7 kohm in series pulls the right-half-plane zero of the master at its lowest current
 * into the left half. More would lift the gate-line view but put a pole with the gate
 * line's capacitance into the local loop that the servo-node view sees
-* power-down: the EN switch in each Miller path (ikatrim_power) takes up to 0.2 kohm of the
-* 0.7 kohm, so these are 0.6 kohm rather than 0.74
-xza ZA GA VDD sky130_fd_pr__res_high_po w=1.41 l=1.4
-xzb ZB GB VDD sky130_fd_pr__res_high_po w=1.41 l=1.4
+xza ZA GA VDD sky130_fd_pr__res_high_po w=1.41 l=2
+xzb ZB GB VDD sky130_fd_pr__res_high_po w=1.41 l=2
 
 * Gate line B carries no copy; 8 pF to VDD keeps its local loop as slow as A's
 xgb1 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28

@@ -1,6 +1,6 @@
 * ikatrim_power: power-down switches on the bias lines, gate lines and servo nodes
 
-.subckt ikatrim_power PWR PWR_N IREF VCN VBA PB VCP VBS VBC GA GB NA NB MA MB VDD VSS
+.subckt ikatrim_power PWR PWR_N IREF VCN VBA PB VCP VBS VBC GA GB NA NB VDD VSS
 * bias lines to VSS
 * IREF sinks the reference's 12.8 uA at about 25 mV, since the system may keep driving it.
 * L 1 keeps its off leakage into VBN, which scales every branch, far below 0.01 LSB at ff_hot
@@ -28,12 +28,4 @@ xgb GB PWR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 * ripple. Awake, their leakage lands on the pin current, so L 1
 xna NA PWR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb NB PWR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Miller switches between each servo node and its Miller capacitor, open while asleep so that
-* the capacitor keeps its working charge for the wake-up. The open plate rides up with the gate
-* line to about 2.1 V, above VDD, so the well sits on that plate and no junction turns on.
-* lvt, because the regular pfet does not pass 1.0 V at ss_cold; W 64 gives 200 ohm there, and
-* the Miller resistor lost that much
-xma NA PWR_N MA MA sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48
-xmb NB PWR_N MB MB sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48
 .ends ikatrim_power
