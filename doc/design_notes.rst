@@ -738,18 +738,22 @@ switch.
 
 The divider's header has its gate on PB rather than on PWR_N, so ikatrim_bias needs no new
 port. Awake, PB is the gate of the bias mirror's diode (xp0, W 8 L 2 at 6.4 uA), and the
-header has 50 times its W/L at the same gate voltage, so it sits deep in triode at about
-0.2 kohm at every corner. That is 0.2 % of the divider and moves VCP by about 1 mV. Asleep,
-PB goes to VDD and the header opens.
+header has 50 times its W/L at the same gate voltage, so it sits deep in triode. It drops
+7.5 mV at tt, 6.3 mV at ss_cold and 9.1 mV at ff_hot, which first lowered VCP by 6 to 9 mV
+and the compliance stretch figure at ff_hot and 1.62 V from 0.785 to 0.817 LSB. The
+divider's top resistor (``xrp``) is now 2 % shorter, so that the header and the resistor
+together match the old top resistor. VCP is then 0.7349, 0.4274 and 1.0888 V at tt, ss_cold
+and ff_hot against 0.7349, 0.4266 and 1.0900 V before the header (an operating point of the
+converter at code 768, from a scratch deck). Asleep, PB goes to VDD and the header opens.
 
 We clamp NA and NB to VDD, not to VREF. Clamped to VREF, the 23 pF Miller capacitors would
 sit between VDD and the shared VREF, so entering power-down would push about 50 pC into VREF
 and any ripple on VDD would reach every active copy on it. With NA and NB at VDD both plates
 of each capacitor sit at VDD, and no node rises above VDD, as NA would if it floated while the
 gate lines rise. An EN switch in each Miller path would keep the capacitors' charge for the
-wake-up, but only on the gate-line side of the capacitor, since on the NA side the open plate
-rises to about NA + 1.1 V, above VDD. That switch would need a new port on ikatrim_mirror,
-and the model's block bench wires that block directly, so we did not build it.
+wake-up. On the servo-node side it did not (Failures met, below). On the gate-line side it
+would need a new port on ikatrim_mirror, which the model's block bench wires directly, so we
+did not build it.
 
 Results
 ~~~~~~~
@@ -879,3 +883,15 @@ clears that state while EN stays high from power-up. The converter has no reset 
 with, so we took the dump path out again (commit d620c0b). A dump path that works needs a
 power-on reset and a release that waits until NA is within a few mV of VREF, which a
 comparator with a safe offset cannot tell. The excursion stands as a figure.
+
+**The Miller-path switch on the servo-node side lost its charge.** As a second attempt at the
+excursion (commit 3e592e3), an lvt pfet of W 64 L 0.35 (200 ohm at ss_cold, taken out of the
+Miller resistor, which went from 0.74 to 0.6 kohm) sat between each servo node and its Miller
+capacitor, gated by PWR_N, with its well on the capacitor's side. The open plate rose with the
+gate line to 2.05 V at tt, but it sat 0.25 V above the switch's gate at VDD, and the switch
+let it down to 1.91 V within the 6 us asleep, so most of the working charge was gone before the
+wake-up. The crash then took NA to 0.34 V, and the pin peaked at 111.8 uA against 94 uA without
+the switch (``signoff sim`` of a scratch copy of startup that writes NA, gate line A and the
+open plate, tt). We took it out again (commit 0217cd2). A switch on the gate-line side would
+keep every node below VDD, but see above.
+

@@ -37,8 +37,9 @@ xa4 VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58
 * near 0.35 V below VDD at 1.62 V. The drop is a ratio of two resistors plus 0.08 V of
 * replica current, so it hardly moves with the resistor corner. A drop set by the replica
 * current alone fell to 0.27 V with low resistors and put the copy at the edge of saturation.
-* The divider draws about 17 uA
-xrp PT PS VSS sky130_fd_pr__res_high_po w=2.85 l=131
+* The divider draws about 17 uA. xrp is 2 % shorter than it was before the power-down header
+* came in above it, so that the two together keep VCP within 1.2 mV of its old value
+xrp PT PS VSS sky130_fd_pr__res_high_po w=2.85 l=128.4
 xrq PS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=658
 xcp VCP VCP PS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=3.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
 xsc VCP VCN SC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -48,7 +49,7 @@ xhr SR VSS VSS sky130_fd_pr__res_high_po w=2.85 l=272.5
 * divider header for power-down
 * Its gate is PB, so it opens the divider when power-down pulls PB to VDD and the block
 * needs no enable port. Awake it has the Vsg of xp0 at 50 times xp0's W/L, so it sits deep
-* in triode at about 0.2 kohm against the divider's 90 kohm at every corner
+* in triode and drops 6 to 9 mV over the corners
 xph PT PB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 
 * servo fold sources: replica of one source with its resistor, at 6.4 uA, the same W and L
