@@ -716,8 +716,8 @@ divider in ikatrim_bias.
    * - GA, GB
      - to VDD
      - pfet W 2 L 0.5
-     - about 20 kohm takes the masters' gates and the Miller capacitors up in about a
-       microsecond; it sits on the gate line itself
+     - takes gate line A from 0.70 V to within 20 mV of VDD in 0.6 us at tt, Miller
+       capacitor included; it sits on the gate line itself
    * - NA, NB
      - to VDD
      - pfet W 2 L 1
@@ -732,9 +732,9 @@ bias mirror stops feeding VCN and VBA. VBA at VSS turns off the servo tails and 
 replicas, and VBS and VBC at VDD turn off the fold sources and fold cascodes. Both gate lines
 at VDD turn off masters A and B and the copy, and VCP at VDD turns off all three cascodes.
 The other nodes (the fold nodes, DA, DB, DC, the replica sources PS, SS and CX) are then
-left between devices that are all off, so none of them is a path from VDD to VSS. Only the
-VCP divider, about 90 kohm from VDD to VSS, would keep drawing 20 uA, and it gets its own
-switch.
+left between devices that are all off, so none of them is a path from VDD to VSS, which the
+supply current asleep bears out. Only the VCP divider, about 90 kohm from VDD to VSS, would
+keep drawing 20 uA, and it gets its own switch.
 
 The divider's header has its gate on PB rather than on PWR_N, so ikatrim_bias needs no new
 port. Awake, PB is the gate of the bias mirror's diode (xp0, W 8 L 2 at 6.4 uA), and the

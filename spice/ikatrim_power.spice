@@ -19,7 +19,7 @@ xbs VBS PWR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58
 xbc VBC PWR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate lines to VDD, on the lines themselves
-* About 20 kohm takes the masters' gates and the Miller capacitors up in about a microsecond
+* W 2 L 0.5 takes gate line A and its Miller capacitor to VDD in about 0.6 us at tt
 xga GA PWR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgb GB PWR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
