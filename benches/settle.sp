@@ -12,7 +12,7 @@ cpin pin 0 2p
 
 * The DAC comes ahead of the buffers below, so a seed draws the same mismatch in its
 * devices as in the linearity and model benches
-xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n vdd 0 ikatrim_dac
+xdac pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk load rst_n en vdd 0 ikatrim_dac
 
 * register interface, each line through a buffer of the standard cells
 * Codes are loaded at 0.2 us (256), 2 us (768), 5.5 us (256), 9 us (287), 12.5 us (799),
@@ -58,6 +58,7 @@ vd5 s5 0 pwl(0 0 25495n 0 25495.1n {vdd} 28995n {vdd} 28995.1n 0 34995n 0 34995.
 vd0 s0 0 pwl(0 0 8995n 0 8995.1n {vdd} 19495n {vdd} 19495.1n 0 25495n 0 25495.1n {vdd}
 + 28995n {vdd} 28995.1n 0 34995n 0 34995.1n {vdd} 36495n {vdd} 36495.1n 0)
 xbufreset sreset 0 0 vrs vrs rst_n sky130_fd_sc_hd__buf_2
+xbufen vrs 0 0 vrs vrs en sky130_fd_sc_hd__buf_2
 xbufload sload 0 0 vrs vrs load sky130_fd_sc_hd__buf_2
 xbufclk sclk 0 0 vrs vrs clk sky130_fd_sc_hd__buf_2
 xbuf9 s9 0 0 vrs vrs d9 sky130_fd_sc_hd__buf_2
