@@ -14,7 +14,11 @@ vpin pinld 0 0.9
 rpin pin pinld 1k
 cpin pin 0 2p
 
-xconv pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd 0 ikatrim_converter
+xconv pin iref vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 pwr pwr_n vdd 0 ikatrim_converter
+
+* powered up from the quiet supply, both enable polarities through buffers
+xbufpwr vrs 0 0 vrs vrs pwr sky130_fd_sc_hd__buf_2
+xbufpwrn 0 0 0 vrs vrs pwr_n sky130_fd_sc_hd__buf_2
 
 * static code, bits 0 to 7 from one source
 vlow slow 0 0

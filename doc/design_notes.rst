@@ -679,3 +679,403 @@ could not see it, since its pin stays near 0.9 V to 1.0 V. The conductance is no
 from about 0.2 V to 1.0 V on the pin, and the bench prints the spread it implies
 (``compliance_lsb``, 0.223 LSB at ss_cold against the bench's 0.21, scratch run, nominal
 sample).
+
+Large steps
+-----------
+
+A step that takes most of the code off a node leaves that node's master feeding its old
+current into it. Servo A must raise gate line A by about 0.12 V to cut 102 uA, and almost all
+of that charge comes through the 23 pF Miller capacitor, so NA climbs with the gate line, by
+0.17 V to 0.19 V on 1023 to 0. Once the code is gone only the 3.6 uA bleed pulls NA back, the
+copy is cut off meanwhile, and the pin overshoots when the loop finally takes over. Before
+the clamp the 1023 to 0 step took 7.5 us to settle at tt and ff_hot, with the pin up to 225
+LSB away from final. 0 to 1023 does the same to NB, whose rise reaches the pin through the
+ladder, and a reset is the same as loading code 0. More gate drive would only lift the node
+further, so we stop the node from running away instead of helping it back.
+
+Node clamp
+~~~~~~~~~~
+
+ikatrim_clamp hangs on each servo node (``xca`` on NA, ``xcb`` on NB in ikatrim_converter)
+and sinks current from it to VSS once the node is about 57 mV above VREF. It is a small
+comparator with a current output. An nfet pair compares the node with VREF, and the VREF side
+is four times wider, so the pair balances with the node above VREF. The node side's drain
+current is mirrored four times by lvt pfets into G, against a sink of 12.8 uA (eight
+amplifier units on VBA), which is the mirrored current at balance. Below the threshold the
+sink is in triode and holds G near 50 mV. Above it the surplus flows into a diode that the
+clamp device mirrors twenty times onto the node. On 1023 to 0 at ff_hot NA peaks 0.12 V
+above VREF for about 20 ns and then sits near 70 mV above it while the clamp carries the
+master's excess and servo A raises the gate line at its own rate. The clamp lets go after
+about 0.7 us and NA is back at VREF after 1.3 us, while the pin settles as after a small
+step (from a scratch copy of the settle deck that writes out NA, gate line A and G). The pin
+never sees the clamp, since it is on the node and not on the copy.
+
+The threshold follows VREF and hardly moves with the corner, and VREF sees only gates. The
+node sits at VREF whenever the code is steady, so the clamp leaks the same current at every
+code. Its leakage only adds to the zero-code output, and at most 0.53 nA at ff_hot it is
+0.005 LSB. From the clamp's own bench (``signoff sim signoff/plots/ikatrim_plots.toml clamp
+--corner C --samples 0``, circuit of commit abde67a, VBA from four unit devices at 6.4 uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - node above VREF for 1 uA (mV)
+     - for 50 uA (mV)
+     - leakage at VREF (nA)
+   * - tt
+     - 57.1
+     - 72.4
+     - 0.005
+   * - ss_cold
+     - 57.2
+     - 70.2
+     - 0.001
+   * - ff_hot
+     - 59.8
+     - 78.9
+     - 0.49
+   * - ff_hot, 8 samples (``--samples 8``)
+     - 56.8 to 65.4
+     - 76.9 to 85.8
+     - 0.44 to 0.53
+
+Each clamp draws about 12 uA from VDD. Supply current at code 1023 (top, nominal sample)
+went from 0.375 mA to 0.400 mA at tt, 0.393 mA at ss_cold and 0.406 mA at ff_hot. The clamps
+are off at the servo_ac operating point and sit on the servo node side of its node probes.
+The worst phase margin, nominal sample, reads 69.8 degrees at tt, 69.2 at ss_cold and 67.2
+at ff_hot, against 69.9, 69.4 and 67.2 on the circuit of commit f72cb24 (``signoff sim
+signoff/ikatrim.toml servo_ac --corner C --samples 0`` on each, and top for the supply
+current).
+
+Figures
+~~~~~~~
+
+The settle bench now adds 768 to 0, 0 to 1023 and 1023 to 0 after its four small steps, and
+then the carry both ways (512 to 511 and 511 to 512), all loaded through the register. For
+each step scripts/steps.tcl prints the settling time to 0.5 LSB and the largest excursion
+beyond final. An excursion counts from the moment the pin has come within 0.5 LSB of final or
+passed it. Before that only a move beyond the old level, away from final, counts, taken from
+the old level. For the carry it also prints the glitch area, the integral of the distance
+from final up to the settling time.
+
+Nominal sample, settling time in us and excursion in LSB, before the clamp and with it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tt before
+     - tt with clamp
+     - ss_cold before
+     - ss_cold with clamp
+     - ff_hot before
+     - ff_hot with clamp
+   * - 768 to 0
+     - 5.15, 172
+     - 1.30, 37
+     - 1.35, 40
+     - 1.38, 42
+     - 7.45, 132
+     - 1.36, 33
+   * - 0 to 1023
+     - 3.32, 112
+     - 1.56, 60
+     - 1.57, 51
+     - 1.63, 55
+     - 3.14, 133
+     - 1.58, 57
+   * - 1023 to 0
+     - 7.51, 225
+     - 1.41, 37
+     - 1.49, 40
+     - 1.46, 40
+     - 7.53, 147
+     - 1.49, 37
+
+The carry is left as it was. Nominal sample, excursion in LSB, glitch area in LSB x us and
+time to 0.5 LSB in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tt before
+     - tt with clamp
+     - ss_cold before
+     - ss_cold with clamp
+     - ff_hot before
+     - ff_hot with clamp
+   * - 512 to 511
+     - 36.4, 0.68, 0.060
+     - 36.3, 0.68, 0.061
+     - 36.5, 0.60, 0.047
+     - 36.3, 0.60, 0.047
+     - 32.5, 0.74, 0.072
+     - 32.4, 0.74, 0.072
+   * - 511 to 512
+     - 42.0, 0.79, 0.064
+     - 41.8, 0.79, 0.063
+     - 40.3, 0.66, 0.043
+     - 40.1, 0.67, 0.074
+     - 39.6, 0.89, 0.064
+     - 39.6, 0.89, 0.064
+
+"With clamp" is ``signoff sim signoff/ikatrim.toml settle --corner C --samples 0 -j 1`` on
+the circuit of commit abde67a (the later commits change comments and documents only).
+"Before" is the circuit of commit f72cb24 in a scratch copy of this settle deck whose large
+steps were each given 10 us, since 3.5 us windows cannot hold a 7.5 us settling, put through
+scripts/steps.tcl with the same windows stretched to match. The 511 to 512 step at ss_cold
+now reaches 0.5 LSB at 0.074 us in place of 0.043 us; the glitch itself is unchanged.
+
+Over four samples (``--samples 4``) the row settling_large reads 1.56 us at tt (sample 4),
+1.63 us at ss_cold (sample 3) and 1.60 us at ff_hot (sample 2), against 2 us. The rows
+settling and settling_steps read 1.26, 1.30 and 1.28 us in the same runs, as before. The
+reset was not run on its own. It clears the register, and the switches then move exactly as on
+a load of code 0.
+
+A slow clamp passed a bump to the pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clamp had a 3.2 uA tail and a 6.4 uA threshold sink (commit 9cfd6f9). It met the
+new row (1.62 us at ss_cold sample 4 and 1.61 us at ff_hot sample 3, ``--samples 4``), but
+the 768 to 256 step at ff_hot now rose 6.1 uA above final about 80 ns after the load, an
+excursion of 61 LSB where the circuit without clamps gave 38. A scratch copy of the settle
+deck that writes out NA, gate line A and G shows why. NA rose to 70 mV above VREF before G
+came up, and the clamp then pulled NA back by 19 mV below its peak. Gate line A followed NA
+through the Miller capacitor and the copy passed it to the pin. With the tail and the sink
+doubled the clamp keeps up, and the same step reads 34 LSB at ff_hot with its settling
+unchanged (1.20 us), for 6 uA more from VDD in each clamp.
+
+A short mirror turned the clamp on too early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To speed up the first clamp its lvt mirror went from W 4 L 1 to W 2 L 0.5. The short devices
+source more than four times the pair's current at rest, so G rested at 0.12 V and the leakage
+at ff_hot rose from 0.55 nA to 2.3 nA. On 768 to 256 the clamp already held NA near 30 mV
+above VREF, where the gate line needs NA to rise with it, and at ff_hot the large steps took 2.04 us (768 to 0), 1.83 us (0 to 1023) and 2.21 us (1023 to 0), nominal sample.
+The mirror went back to W 4 L 1.
+
+A plain step read an excursion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first excursion measure counted every distance from final after the pin came within the
+settling band. A plain exponential then read up to 0.5 LSB, the width of the band at the
+first point inside it. Distances inside the band no longer count, so a step that never leaves
+the band again reads 0, and the tests include such a step.
+
+Power-down
+----------
+
+EN low powers every analog block down and leaves the register holding its code. The
+register passes EN on as PWR (through a kit buffer) and PWR_N (through a kit inverter), with
+no clock, and ikatrim_converter takes both. The switches sit in a block of their own,
+ikatrim_power, placed last in ikatrim_converter. That way no other block changes its ports,
+the model's block bench still wires the blocks as before, and the blocks above it draw the
+same mismatch for a seed as they did. The one switch outside it is the header of the VCP
+divider in ikatrim_bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - with EN low
+     - device
+     - why this size
+   * - IREF (VBN)
+     - to VSS
+     - nfet W 2 L 1, gate PWR_N
+     - sinks the reference's 12.8 uA at about 25 mV, since the system may keep driving IREF;
+       L 1 keeps its leakage awake far below a part in 10^4 of IREF, which would scale every
+       branch
+   * - VBA, VCN
+     - to VSS
+     - nfet W 1 L 1
+     - only their own leakage once PB is high
+   * - PB, VCP, VBS, VBC
+     - to VDD
+     - pfet W 1 L 1, gate PWR
+     - only their own gate charge; VBS and VBC go up so that no lvt fold source or cascode
+       is left half on at ff_hot, where the lvt threshold is 0.21 V
+   * - GA, GB
+     - to VDD
+     - pfet W 2 L 0.5
+     - takes gate line A from 0.70 V to within 20 mV of VDD in 0.6 us at tt, Miller
+       capacitor included; it sits on the gate line itself
+   * - NA, NB
+     - to VDD
+     - pfet W 2 L 1
+     - only leakage asleep; awake its leakage lands on the pin, so L 1
+   * - VCP divider
+     - opened at its top
+     - pfet W 100 L 0.5 in ikatrim_bias, gate PB
+     - see below
+
+With IREF at VSS every array source, keep-alive and bleed is off, and with PB at VDD the
+bias mirror stops feeding VCN and VBA. VBA at VSS turns off the servo tails and the fold
+replicas, and VBS and VBC at VDD turn off the fold sources and fold cascodes. Both gate lines
+at VDD turn off masters A and B and the copy, and VCP at VDD turns off all three cascodes.
+The other nodes (the fold nodes, DA, DB, DC, the replica sources PS, SS and CX) are then
+left between devices that are all off, so none of them is a path from VDD to VSS, which the
+supply current asleep bears out. Only the VCP divider, about 90 kohm from VDD to VSS, would
+keep drawing 20 uA, and it gets its own switch.
+
+The divider's header has its gate on PB rather than on PWR_N, so ikatrim_bias needs no new
+port. Awake, PB is the gate of the bias mirror's diode (xp0, W 8 L 2 at 6.4 uA), and the
+header has 50 times its W/L at the same gate voltage, so it sits deep in triode. It drops
+7.5 mV at tt, 6.3 mV at ss_cold and 9.1 mV at ff_hot, which first lowered VCP by 6 to 9 mV
+and the compliance stretch figure at ff_hot and 1.62 V from 0.785 to 0.817 LSB. The
+divider's top resistor (``xrp``) is now 2 % shorter, so that the header and the resistor
+together match the old top resistor. VCP is then 0.7349, 0.4274 and 1.0888 V at tt, ss_cold
+and ff_hot against 0.7349, 0.4266 and 1.0900 V before the header (an operating point of the
+converter at code 768, from a scratch deck). Asleep, PB goes to VDD and the header opens.
+
+We clamp NA and NB to VDD, not to VREF. Clamped to VREF, the 23 pF Miller capacitors would
+sit between VDD and the shared VREF, so entering power-down would push about 50 pC into VREF
+and any ripple on VDD would reach every active copy on it. With NA and NB at VDD both plates
+of each capacitor sit at VDD, and no node rises above VDD, as NA would if it floated while the
+gate lines rise. An EN switch in each Miller path would keep the capacitors' charge for the
+wake-up. On the servo-node side it did not (Failures met, below). On the gate-line side it
+would need a new port on ikatrim_mirror, which the model's block bench wires directly, so we
+did not build it.
+
+Results
+~~~~~~~
+
+Nominal sample, schematic blocks with the extracted core, commit d620c0b for the circuit
+(the rows and documents changed after it). The figures come from ``signoff sim
+signoff/ikatrim.toml BENCH --corner CORNER --samples 0 -j 1``, with BENCH power_down, startup
+or shared_vref as named in the first column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - supply current with EN low, uA (power_down)
+     - 0.029
+     - 0.023
+     - 0.081
+     - 1 at tt, 10 at ff_hot
+   * - pin current with EN low, pA (power_down)
+     - 0.95
+     - 0.76
+     - 7.8
+     - 0.1 uA
+   * - NA and NB with EN low, V (power_down)
+     - 1.80, 1.80
+     - 1.62, 1.62
+     - 1.98, 1.98
+     -
+   * - EN high until the pin stays within 0.5 LSB, us (power_down)
+     - 9.76
+     - 13.80
+     - 8.39
+     -
+   * - supply ramp / EN wake-up / ``ready_us``, us (startup)
+     - 8.03 / 9.85 / 9.85
+     - 11.92 / 13.78 / 13.78
+     - 6.64 / 8.38 / 8.38
+     - 20
+   * - wake-up excursion above final, LSB (startup)
+     - 139
+     - 453
+     - 336
+     -
+   * - supply current awake at code 768, mA (power_down)
+     - 0.350
+     - 0.344
+     - 0.354
+     -
+
+The supply current asleep is leakage, and it still falls slowly through the window (19 nA at
+its end at tt). The power_down bench keeps the reference current flowing into IREF, from its
+own supply, so it is not part of that figure.
+
+The wake-up takes as long as it does for two reasons. First, IREF has to charge the gates of
+the whole array, about 80 pF, from the reference's 12.8 uA, which takes about 2 us at tt
+before any branch conducts. Second, the servo sees NA at VDD and holds gate line A high, so
+the master is still off when the array turns on. The array then pulls NA and gate line A down
+together through the Miller capacitor, and the master conducts only after gate line A has
+fallen about 1.1 V, by which time NA is at 0.28 V (tt, 17.3 us in the power_down run, EN
+rising at 15 us). NA stays near 0.48 V for about 2 us and then climbs back to VREF at about
+0.15 V/us, and all through that climb the master carries the Miller capacitor's charge on top
+of the array current. The copy passes it to the pin, up to 94 uA against a final 80.3 uA at
+tt. That is the excursion in the table.
+
+Shared VREF
+~~~~~~~~~~~
+
+With one copy asleep and one at code 768 on a VREF fed through 1 kohm, and 50 mV of 20 MHz
+ripple on VDD, the active copy's mean pin current moves by 1.56 LSB at tt, and its pin ripples
+by 374 LSB peak to peak. VREF itself ripples by 19.7 mV peak to peak. The same run without
+the sleeping copy (a scratch copy of the deck with that instance deleted) gives 1.63 LSB,
+372 LSB and 22.3 mV, so the sleeping copy adds nothing, and the VREF ripple comes from the
+active copy itself. Both figures belong to the supply-rejection work on the active copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shared_vref
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mean shift of the active pin, LSB
+     - 1.56
+     - SS_SHIFT
+     - FF_SHIFT
+   * - peak-to-peak ripple of the active pin, LSB
+     - 374
+     - SS_PP
+     - FF_PP
+   * - VREF ripple, mV peak to peak
+     - 19.7
+     - SS_VREF
+     - FF_VREF
+
+The locked rows with EN held high read as before: phase margin 69.9, 69.4 and 67.2 degrees
+(servo_ac), worst settling SETTLE_TT, SETTLE_SS and SETTLE_FF us (settle), transfer error
+0.267, 0.231 and 0.297 % and supply current 0.375, 0.370 and 0.380 mA (top), and
+compliance 0.172, 0.221 and 0.158 LSB at tt, ss_cold and ff_hot (nominal sample).
+
+Failures met
+~~~~~~~~~~~~
+
+**Supply current asleep rang from point to point.** The first power_down runs read i(vdd)
+alternating between +23 uA and -23 uA at every time step once asleep, a trapezoidal
+integration artefact on a supply with large capacitors across it. The mean over the window
+was right (28.5 nA at tt), but a mean of a ringing trace is not a figure we want to judge.
+The bench now runs with ``.option method=gear``, which gives a smooth trace and 28.6 nA
+(``signoff sim signoff/ikatrim.toml power_down --corner tt --samples 0``, before and after).
+
+**The wake-up excursion is far above 1 LSB.** It is 139 LSB at tt, 453 LSB at ss_cold and
+336 LSB at ff_hot (startup, nominal sample, table above). We tried a dump path at the copy's
+drain (commit 3316601, ikatrim_dump). A comparator with a 4 to 1 input pair on a 1.6 uA tail
+from VBA watched NA against VREF, and two NAND cells and a flip-flop with asynchronous set
+turned an lvt pfet from DC to VSS on while asleep and off at the first rise of the comparator
+after NA had fallen below its threshold. With its gate at VSS the dump device pulled DC below
+VCP, so the copy's own cascode turned off and the copy's current went to VSS. At tt it held
+the pin at zero until NA was about 60 mV below VREF, which cut the charge above final from
+29.4 pC to 1.7 pC (the pin current above final, integrated from the wake-up's trace). But its peak rose from 139 to 177 LSB at the release, where NA
+was still climbing and DC had to rise by 0.57 V, and the wake-up time stayed at 9.85 us
+(startup at tt). Worse, top at ss_cold kept the pin near zero at every code (35 nA at code
+1023), so the flip-flop had come out of the operating point in its dump state, and nothing
+clears that state while EN stays high from power-up. The converter has no reset of its own to clear it
+with, so we took the dump path out again (commit d620c0b). A dump path that works needs a
+power-on reset and a release that waits until NA is within a few mV of VREF, which a
+comparator with a safe offset cannot tell. The excursion stands as a figure.
+
+**The Miller-path switch on the servo-node side lost its charge.** As a second attempt at the
+excursion (commit 3e592e3), an lvt pfet of W 64 L 0.35 (200 ohm at ss_cold, taken out of the
+Miller resistor, which went from 0.74 to 0.6 kohm) sat between each servo node and its Miller
+capacitor, gated by PWR_N, with its well on the capacitor's side. The open plate rose with the
+gate line to 2.05 V at tt, but it sat 0.25 V above the switch's gate at VDD, and the switch
+let it down to 1.91 V within the 6 us asleep, so most of the working charge was gone before the
+wake-up. The crash then took NA to 0.34 V, and the pin peaked at 111.8 uA against 94 uA without
+the switch (``signoff sim`` of a scratch copy of startup that writes NA, gate line A and the
+open plate, tt). We took it out again (commit 0217cd2). A switch on the gate-line side would
+keep every node below VDD, but see above.
+

@@ -108,6 +108,30 @@ put steps_a.txt {time i(vpin)} [steps {0.2e-6 0.15e-6 0.12e-6 0.25e-6}]
 put steps_b.txt {time i(vpin)} [steps {0.25e-6 0.15e-6 0.12e-6 0.2e-6}]
 put steps_slow.txt {time i(vpin)} [steps {0.2e-6 0.15e-6 1.5e-6 0.2e-6}]
 
+# startup: 20 ns grid over 0..40 us at 768 (76.8 uA). The supply ramp's edge at 2 us
+# rises with tau1, EN is low from 20 us to 24 us, and the wake-up starts e above final
+# and falls with tau2. Band 50 nA: ramp tau1*ln(1536), wake tau2*ln(e/50 nA).
+proc startup {tau1 tau2 e} {
+    set f 76.8e-6
+    set rows {}
+    for {set n 0} {$n <= 2000} {incr n} {
+        set t [expr {$n * 20e-9}]
+        if {$t < 2e-6 || ($t >= 20e-6 && $t < 24e-6)} {
+            set y 0.0
+        } elseif {$t < 20e-6} {
+            set y [expr {$f * (1 - exp(-($t - 2e-6) / $tau1))}]
+        } else {
+            set y [expr {$f + $e * exp(-($t - 24e-6) / $tau2)}]
+        }
+        lappend rows [list $t $y]
+    }
+    return $rows
+}
+# ramp worse, then wake-up worse; in startup_slow the wake-up is still moving at the end
+put startup_a.txt {time i(vpin)} [startup 1e-6 1e-6 2e-6]
+put startup_b.txt {time i(vpin)} [startup 0.2e-6 2e-6 3e-6]
+put startup_slow.txt {time i(vpin)} [startup 0.2e-6 6e-6 20e-6]
+
 # loop gains, 20 points a decade. Complex T from numerator / product of
 # (j f/fz) integrator and (1 + j f/fp) poles.
 proc lg {file header f0 f1 k nint poles} {
@@ -177,3 +201,53 @@ put ripple_up.txt {time i(vpin)} [ripple 20e6 10e-6 0.3e-6 0.7e-9 3.5e-6]
 put ripple_down.txt {time i(vpin)} [ripple 1e6 2e-6 -0.5e-6 10e-9 6e-6]
 # ripple_up again at twice the step with an error of +0.4 LSB on its shift
 put ripple_coarse.txt {time i(vpin)} [ripple 20e6 10e-6 0.34e-6 1.4e-9 3.5e-6]
+
+# large steps: 10 ns grid over 0..17 us, four steps 4 us apart between code 0 (3.7 uA)
+# and full scale (106 uA), each an exponential (tau 0.1 us, 0.05 us for the last) plus a
+# triangle of known height and half-width. Band 50 nA: a triangle of height A and
+# half-width h peaking at tp is last outside the band at tp + h (1 - 50 nA / A).
+#   1 us, up, +5 uA at 3 us, h 0.2 us: settles 2.198 us, excursion 50 LSB
+#   5 us, down, -8 uA at 6 us, h 0.1 us: settles 1.099375 us, excursion 80 LSB
+#   9 us, up, plain: settles 0.1 ln(102.3 / 0.05) us, excursion 0
+#  13 us, down, back up toward start by +10 uA at 14.5 us, h 0.3 us: settles 1.7985 us,
+#      excursion 100 LSB
+proc triangle {t tp h a} {
+    expr {abs($t - $tp) < $h ? $a * (1 - abs($t - $tp) / $h) : 0.0}
+}
+proc large {t} {
+    set lo 3.7e-6; set hi 106e-6
+    if {$t < 1e-6} { return $lo }
+    if {$t < 5e-6} { return [expr {$hi - ($hi - $lo) * exp(-($t - 1e-6) / 0.1e-6) + [triangle $t 3e-6 0.2e-6 5e-6]}] }
+    if {$t < 9e-6} { return [expr {$lo + ($hi - $lo) * exp(-($t - 5e-6) / 0.1e-6) + [triangle $t 6e-6 0.1e-6 -8e-6]}] }
+    if {$t < 13e-6} { return [expr {$hi - ($hi - $lo) * exp(-($t - 9e-6) / 0.1e-6)}] }
+    expr {$lo + ($hi - $lo) * exp(-($t - 13e-6) / 0.05e-6) + [triangle $t 14.5e-6 0.3e-6 10e-6]}
+}
+set rows {}
+for {set n 0} {$n <= 1700} {incr n} {
+    set t [expr {$n * 10e-9}]
+    lappend rows [list $t [expr {-[large $t]}]]
+}
+put steps_large.txt {time i(vpin)} $rows
+
+# carry glitches, written with the ngspice sign: 1 ns steps for 100 ns after each window
+# start, 10 ns elsewhere, 0..4 us. At 1.005 us the current moves up by one LSB (51.1 to
+# 51.2 uA) at once, with a triangle of +4 uA and half-width 20 ns peaking at 1.025 us,
+# through the final value: excursion 40 LSB, area 0.8 LSB x us, settled 44.75 ns after
+# the window starts at 1 us. From 2.505 us it first rises from 51.2 uA by the same
+# triangle, away from the final 51.1 uA, and drops to it at 2.545 us: excursion 40 LSB
+# taken from the start, settled at 44.83 ns (the last 1 ns segment, 51.4 to 51.1 uA, leaves
+# the band at 0.83 ns), area 0.8 + 0.1 uA x 39 ns and that segment, 0.8395 LSB x us.
+proc carry {t} {
+    if {$t < 1.005e-6 - 1e-13} { return 51.1e-6 }
+    if {$t < 2.5e-6} { return [expr {51.2e-6 + [triangle $t 1.025e-6 20e-9 4e-6]}] }
+    if {$t < 2.545e-6 - 1e-13} { return [expr {51.2e-6 + [triangle $t 2.525e-6 20e-9 4e-6]}] }
+    return 51.1e-6
+}
+set times {}
+for {set n 0} {$n <= 400} {incr n} { lappend times [expr {$n * 10e-9}] }
+foreach edge {1e-6 2.5e-6} {
+    for {set n 1} {$n < 100} {incr n} { lappend times [expr {$edge + $n * 1e-9}] }
+}
+set rows {}
+foreach t [lsort -real -unique $times] { lappend rows [list $t [expr {-[carry $t]}]] }
+put steps_carry.txt {time i(vpin)} $rows
