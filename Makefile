@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png plots datasheet-plots test top flow records signoff crossings check clean
+.PHONY: all logic layout layout-png plots datasheet-plots test top flow records zero-code signoff crossings check clean
 
 all: logic
 
@@ -80,6 +80,16 @@ records: logic layout
 	done
 	tclsh scripts/records.tcl --commit $$(git rev-parse --short HEAD) doc/linearity_records.rst \
 		$(foreach corner,$(RECORDS_CORNERS),$(corner)=build/records/$(corner))
+
+# the converter's current at code 0 over the same 100 seeds at each corner (about 300
+# operating points); the spread goes to doc/zero_code_records.rst
+zero-code: logic layout
+	for corner in $(RECORDS_CORNERS); do \
+		signoff sim signoff/records/ikatrim_records.toml zero_code --corner $$corner \
+			--samples $(RECORDS_SAMPLES) -j $(RECORDS_JOBS) --out build/zero_code/$$corner || exit 1; \
+	done
+	tclsh scripts/zero_code.tcl --commit $$(git rev-parse --short HEAD) doc/zero_code_records.rst \
+		$(foreach corner,$(RECORDS_CORNERS),$(corner)=build/zero_code/$(corner))
 
 # each block's shortest bench once at every crossing of the ranges, nominal sample, two cores;
 # the table goes to build/crossings/figures.md and figures.csv

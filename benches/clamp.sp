@@ -14,7 +14,7 @@ xa3 vba vba 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=
 xa4 vba vba 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 vn n 0 {vref}
-xcl n vref vba vdd 0 ikatrim_clamp
+xcl n vref vba 0 vdd 0 ikatrim_clamp
 
 .control
 set num_threads=1

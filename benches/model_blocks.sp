@@ -60,8 +60,8 @@ xsa nam vref ga vba vbs vbc vdd 0 ikatrim_servo
 xsb nbm vrefb gb vba vbs vbc vdd 0 ikatrim_servo
 xmir ga gb vcp da db dc nam nbm nam nbm pin vdd ikatrim_mirror
 * clamps on the core's side, so their leakage counts in the measured branch currents
-xca nac vref vba vdd 0 ikatrim_clamp
-xcb nbc vref vba vdd 0 ikatrim_clamp
+xca nac vref vba 0 vdd 0 ikatrim_clamp
+xcb nbc vref vba 0 vdd 0 ikatrim_clamp
 cwna nam 0 150f
 cwnb nbm 0 150f
 cwga ga 0 100f

@@ -48,8 +48,8 @@ xbias iref vcn vcp vba vbp vbs vbc vdd 0 ikatrim_bias
 xsa na vref ga vba vbs vbc vdd 0 ikatrim_servo
 xsb nb vref gb vba vbs vbc vdd 0 ikatrim_servo
 xmir gam gbm vcp da db dc nam nbm na nb pin vdd ikatrim_mirror
-xca na vref vba vdd 0 ikatrim_clamp
-xcb nb vref vba vdd 0 ikatrim_clamp
+xca na vref vba pwr_n vdd 0 ikatrim_clamp
+xcb nb vref vba pwr_n vdd 0 ikatrim_clamp
 xpwr pwr pwr_n iref vcn vba vbp vcp vbs vbc gam gbm na nb vdd 0 ikatrim_power
 cwna na 0 150f
 cwnb nb 0 150f

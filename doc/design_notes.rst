@@ -1079,3 +1079,12 @@ the switch (``signoff sim`` of a scratch copy of startup that writes NA, gate li
 open plate, tt). We took it out again (commit 0217cd2). A switch on the gate-line side would
 keep every node below VDD, but see above.
 
+
+**The node clamps leaked once asleep.** With the clamps and power-down merged, the supply
+current with EN low rose from 0.029 uA to 0.297 uA at tt and from 0.081 uA to 3.94 uA at
+ff_hot (power_down, nominal sample, commit 8c2a92f). Asleep, VBA is at VSS, so the clamp's
+threshold sink is off and the leakage of its lvt mirror lifts G. The clamp device then sinks
+twenty times that leakage from its node, which the power-down switch holds at VDD, and NA sat
+at 1.965 V at ff_hot instead of 1.98 V. The clamp now takes PWR_N, and an nfet of W 1 L 1
+holds G at VSS while asleep. The current with EN low is back to 0.035 uA at tt and 0.229 uA
+at ff_hot, with NA and NB at VDD (the same bench and corners on the fixed circuit).

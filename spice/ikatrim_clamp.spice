@@ -1,6 +1,6 @@
 * ikatrim_clamp: sinks a servo node's excess to VSS once it rises about 50 mV above VREF
 
-.subckt ikatrim_clamp N VREF VBA VDD VSS
+.subckt ikatrim_clamp N VREF VBA PWR_N VDD VSS
 * Comparator pair near weak inversion. The VREF side is four times wider, so the pair
 * balances with N about 60 mV above VREF whatever the process, and the threshold follows
 * VREF. VREF sees only gates
@@ -42,4 +42,9 @@ xk8 G VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 * so the clamp's own loop through N has one integrator
 xd G G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc N G VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
+
+* Asleep, VBA is at VSS and the lvt mirror's leakage would lift G until the clamp sank
+* twenty times that leakage from the node, which the power-down switch holds at VDD:
+* 3.9 uA from VDD at ff_hot. W 1 L 1 holds G at VSS and leaks nothing that counts awake
+xoff G PWR_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ikatrim_clamp

@@ -16,8 +16,8 @@ xsb NB VREF GB VBA VBS VBC VDD VSS ikatrim_servo
 xmir GA GB VCP DA DB DC NA NB NA NB IOUT VDD ikatrim_mirror
 * clamps and power-down switches last, so the blocks above draw the same mismatch for a
 * seed as in the model's block bench
-xca NA VREF VBA VDD VSS ikatrim_clamp
-xcb NB VREF VBA VDD VSS ikatrim_clamp
+xca NA VREF VBA PWR_N VDD VSS ikatrim_clamp
+xcb NB VREF VBA PWR_N VDD VSS ikatrim_clamp
 xpwr PWR PWR_N IREF VCN VBA VBP VCP VBS VBC GA GB NA NB VDD VSS ikatrim_power
 
 * estimated wire loads
