@@ -42,27 +42,9 @@ xfb7 MB ZB sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xza ZA GA VDD sky130_fd_pr__res_high_po w=1.41 l=2
 xzb ZB GB VDD sky130_fd_pr__res_high_po w=1.41 l=2
 
-* Gate line B carries no copy; 8 pF to VDD keeps its local loop near A's as it was before
-* gate line A took its own cap below
+* Gate line B carries no copy; 8 pF to VDD keeps its local loop as slow as A's
 xgb1 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xgb2 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xgb3 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xgb4 GB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-
-* VCP to VDD, 5 pF against the divider's 20 kohm, so the cascodes' gates follow VDD above
-* about 1.6 MHz. The divider passes only 0.83 of VDD's ripple, and the master cascode (short,
-* on the servo node) and the copy cascode (long, on the pin) turn the rest into different
-* mean currents: without it 50 mV at 20 MHz moved the pin's mean by 3.0 LSB at tt and 14.5
-* LSB at ss_cold; with it by 0.07 and 0.18 LSB at code 1023 (supply_rejection, design notes)
-xcp1 VCP VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcp2 VCP VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-
-* Gate line A to VDD, 10 pF. Above the loop's bandwidth the Miller capacitor ties gate line
-* A to NA, which has no path to VDD, so master and copy see VDD's ripple on their
-* source-gate voltage; this divides it against the Miller capacitor and cuts the pin's 20 MHz
-* ripple from 377 to 223 LSB peak to peak at tt. More capacitance here, or any on NA, cut it
-* further but slowed the large steps past the settling row (design notes)
-xga1 GA VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xga2 GA VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xga3 GA VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 .ends ikatrim_mirror
