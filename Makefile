@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png plots datasheet-plots test top flow records zero-code signoff crossings check clean
+.PHONY: all logic layout layout-png plots datasheet-plots supply-rejection-plot test top flow records zero-code signoff crossings check clean
 
 all: logic
 
@@ -55,6 +55,13 @@ datasheet-plots: logic layout
 	done; done > $(DATASHEET)/tables/loopgain.gp
 	gnuplot -e "dir='$(DATASHEET)/tables'; figures='$(DATASHEET)/tables/loopgain.gp'; outfile='doc/plots/loopgain_ff_hot.png'; corner='ff_hot'" doc/plots/loopgain.gp
 	gnuplot -e "datafile='$(DATASHEET)/noise/spec/noise/tt/noise.dat'; outfile='doc/plots/noise_tt.png'; corner='tt'" doc/plots/noise.gp
+	$(MAKE) supply-rejection-plot
+
+# the response from VDD to the pin current at tt, nominal sample, into
+# doc/plots/supply_rejection_tt.png (needs gnuplot)
+supply-rejection-plot: logic layout
+	signoff sim signoff/ikatrim.toml supply_rejection --corner tt --samples 0 -j 1 --out $(DATASHEET)/supply_rejection
+	gnuplot -e "datafile='$(DATASHEET)/supply_rejection/spec/supply_rejection/tt/supply_rejection_ac.dat'; outfile='doc/plots/supply_rejection_tt.png'; corner='tt'" doc/plots/supply_rejection.gp
 
 test: logic
 	tclsh tests/run.tcl

@@ -3,8 +3,9 @@ ikatrim shared_vref: two copies on one VREF through 1 kohm, one asleep, one at c
 
 * VDD, rippled, feeds the two copies alone. Each copy has its own reference current, and
 * the references and the interface buffers hang from the quiet supply vrs
-.param ripple=50m
-vdd vdd 0 dc {vdd} sin({vdd} {ripple} 20e6)
+* 50 mV of ripple from 2.5 us, once code 768 has settled; the pin's mean over 2.0 to 2.5 us
+* is the quiet reference of the same run
+vdd vdd 0 dc {vdd} sin({vdd} 50m 20e6 2.5u)
 vrs vrs 0 {vdd}
 iref1 vrs iref1 {iref}
 iref2 vrs iref2 {iref}
@@ -49,28 +50,19 @@ rd7 d7 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save i(vpin1) v(vref)
 
-* with ripple; the window holds 40 periods
-tran 1n 8u 0 1n
-meas tran mean_ripple avg i(vpin1) from=6u to=8u
-meas tran max_ripple max i(vpin1) from=6u to=8u
-meas tran min_ripple min i(vpin1) from=6u to=8u
-meas tran vref_max max v(vref) from=6u to=8u
-meas tran vref_min min v(vref) from=6u to=8u
-set with_ripple = "$&mean_ripple"
-set pin_pp = "$&max_ripple - $&min_ripple"
-set vref_pp = "$&vref_max - $&vref_min"
-
-* the same run without ripple
-alterparam ripple=0
-reset
-tran 1n 8u 0 1n
-meas tran mean_quiet avg i(vpin1) from=6u to=8u
-let ripple_shift_signed_lsb = ($with_ripple - mean_quiet)/100n
-let ripple_shift_lsb = abs(ripple_shift_signed_lsb)
-let ripple_pp_lsb = ($pin_pp)/100n
-let vref_pp_mv = ($vref_pp)*1e3
+* The mean's integration error is first order in the time step, so the run is made at two
+* steps and ripple.tcl extrapolates; its window, 4.0 to 4.5 us, holds 10 periods
+tran 0.5n 4.5u 0 0.5n
+wrdata shared_vref_500ps.dat i(vpin1)
+tran 0.25n 4.5u 0 0.25n
+wrdata shared_vref_250ps.dat i(vpin1)
+meas tran vref_max max v(vref) from=4u to=4.5u
+meas tran vref_min min v(vref) from=4u to=4.5u
+meas tran mean_quiet avg i(vpin1) from=2u to=2.5u
+let vref_pp_mv = (vref_max - vref_min)*1e3
 let quiet_ua = mean_quiet*1e6
-print ripple_shift_lsb ripple_shift_signed_lsb ripple_pp_lsb vref_pp_mv quiet_ua
+print vref_pp_mv quiet_ua
 .endc
 .end
