@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png plots datasheet-plots supply-rejection-plot test top flow records zero-code signoff crossings check clean
+.PHONY: all logic layout layout-png plots datasheet-plots supply-rejection-plot shared-vref test top flow records zero-code signoff crossings check clean
 
 all: logic
 
@@ -97,6 +97,14 @@ zero-code: logic layout
 	done
 	tclsh scripts/zero_code.tcl --commit $$(git rev-parse --short HEAD) doc/zero_code_records.rst \
 		$(foreach corner,$(RECORDS_CORNERS),$(corner)=build/zero_code/$(corner))
+
+# two copies on one VREF, one asleep, with ripple on VDD, at each corner, nominal sample;
+# printed only and too long for CI. Figures in build/shared_vref/CORNER/spec/table.md
+shared-vref: logic layout
+	for corner in $(RECORDS_CORNERS); do \
+		signoff sim signoff/records/ikatrim_records.toml shared_vref --corner $$corner \
+			--samples 0 -j 1 --out build/shared_vref/$$corner || exit 1; \
+	done
 
 # each block's shortest bench once at every crossing of the ranges, nominal sample, two cores;
 # the table goes to build/crossings/figures.md and figures.csv

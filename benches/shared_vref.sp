@@ -53,11 +53,13 @@ set wr_vecnames
 save i(vpin1) v(vref)
 
 * The mean's integration error is first order in the time step, so the run is made at two
-* steps and ripple.tcl extrapolates; its window, 4.0 to 4.5 us, holds 10 periods
-tran 0.5n 4.5u 0 0.5n
-wrdata shared_vref_500ps.dat i(vpin1)
+* steps and ripple.tcl extrapolates; its window, 4.0 to 4.5 us, holds 10 periods. With two
+* copies the error at 0.5 ns is not yet first order at ss_cold (design notes, Shared VREF),
+* so the steps are 0.25 and 0.125 ns
 tran 0.25n 4.5u 0 0.25n
 wrdata shared_vref_250ps.dat i(vpin1)
+tran 0.125n 4.5u 0 0.125n
+wrdata shared_vref_125ps.dat i(vpin1)
 meas tran vref_max max v(vref) from=4u to=4.5u
 meas tran vref_min min v(vref) from=4u to=4.5u
 meas tran mean_quiet avg i(vpin1) from=2u to=2.5u

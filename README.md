@@ -122,6 +122,9 @@ On a fresh machine, from the repository's root:
 | `make plots` | the worst settle step with its servo nodes and gate lines, doc/plots/settle_256_768_ss_cold.png (needs gnuplot) |
 | `make datasheet-plots` | the datasheet's curves in doc/plots/ from fresh runs at the corners they name (needs gnuplot) |
 | `make flow` | the stock OpenROAD flow on register and decoder, one core, work folder build/flow; prints the worst slack and the violations |
+| `make shared-vref` | two copies on one VREF, one asleep, with 20 MHz ripple on VDD, at tt, ss_cold and ff_hot; prints the active pin's mean shift and ripple and VREF's ripple (about 15 minutes a corner) |
+| `make zero-code` | the converter's current at code 0 over 100 seeds at each corner, into doc/zero_code_records.rst |
+| `make supply-rejection-plot` | the response from VDD to the pin at tt, doc/plots/supply_rejection_tt.png (needs gnuplot) |
 | `make records` | the model's DNL and INL over 100 seeds at each corner, from block benches in place, into doc/linearity_records.rst (about 300 runs) |
 | `make check` | what CI runs: installs what is missing, builds everything, runs `tclsh tests/run.tcl` and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
@@ -149,7 +152,8 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 | top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 47 to 65 s |
 | startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded; later EN is low for 6 us. scripts/startup.tcl gives the worse of the two start-ups and the wake-up's excursion | not yet timed in CI |
 | power_down | off_supply_current, off_supply_current_hot, off_pin_current | code 768, EN low for 10 us: supply and pin current asleep, NA and NB, and the wake-up time (scripts/settle.tcl) | not yet timed in CI |
-| shared_vref | none, printed only | two copies on one VREF through 1 kohm, one asleep, one at 768, 50 mV of 20 MHz ripple on VDD, run with and without it | not yet timed in CI |
+| shared_vref | none, printed only | two copies on one VREF through 1 kohm, one asleep, one at 768, 50 mV of 20 MHz ripple on VDD from 2.5 us; the active pin's mean shift and ripple by scripts/ripple.tcl from two time steps, and VREF's ripple. Run by `make shared-vref` (signoff/records), not in CI | not in CI; about 15 minutes a corner |
+| supply_rejection | ripple_shift | VDD alone rippled: small-signal response to the pin at codes 0, 512 and 1023 from 10 kHz to 100 MHz, then 50 mV of sine at 1 MHz and 20 MHz at codes 768 and 1023, each at two time steps; scripts/ripple.tcl gives the mean shift over whole periods, extrapolated to zero step, and the peak-to-peak | SR_T |
 | offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 6 to 10 s |
 | logic | logic_bench, logic_reset | command bench: the register's testbench and reset test around the model in Icarus (scripts/logic.tcl) | 1 s |
 | flow | flow_slack, flow_violations | command bench: the stock OpenROAD flow on register and decoder, slow and fast corners with a 5 % derate (scripts/flow.tcl) | 137 s |
