@@ -262,10 +262,13 @@ Runs:
 - P: ``make datasheet-plots`` on the sources of commit 1b7a8cc, nominal sample (the curves
   below). The model's output conductance has been taken across the pin's range since then,
   which moves its sweep by less than 1e-5 LSB.
-- S: ``signoff sim signoff/ikatrim.toml BENCH --corner C --samples 0 -j 1`` for settle
-  (also with ``--samples 4``) and top at tt, ss_cold and ff_hot, on the circuit of commit
-  abde67a with the node clamps, run outside CI. The other rows have not been rerun in CI
-  with the clamps.
+- F: ``signoff sim signoff/ikatrim.toml BENCH --corner C --samples 0 -j 1`` for top,
+  settle, servo_ac, startup, power_down, shared_vref, supply_rejection and compliance at tt,
+  ss_cold and ff_hot, on the sources of commit f996cd9 (shared_vref with its deck as
+  committed after it), nominal sample, outside CI, 2026-12-25.
+- Z: ``make zero-code`` (doc/zero_code_records.rst).
+- PSR: ``make supply-rejection-plot`` at commit 1fc18c8; its gnuplot step was run again by
+  hand on the same data, since gnuplot had to be installed first.
 
 Over 100 seeds at each corner (run M, the model) no sample misses DNL or INL, but the worst
 INL comes close: 0.998 LSB at ss_cold, 0.919 LSB at tt and 0.842 LSB at ff_hot, against 1 LSB.
@@ -300,7 +303,7 @@ Large steps and the carry
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Codes loaded through the register, pin through 1 kohm to 0.9 V with 2 pF, nominal sample,
-run S. The settling time is to 0.5 LSB of final. The excursion is the largest distance from
+run F. The settling time is to 0.5 LSB of final. The excursion is the largest distance from
 final once the pin has reached it, or beyond the old level before that. The glitch area is
 the integral of the distance from final up to the settling time.
 
@@ -324,13 +327,13 @@ the integral of the distance from final up to the settling time.
      - 1.46 us / 40 LSB
      - 1.49 us / 37 LSB
    * - 512 to 511, excursion / area / settling
-     - 36 LSB / 0.68 LSB x us / 0.061 us
-     - 36 LSB / 0.60 LSB x us / 0.047 us
-     - 32 LSB / 0.74 LSB x us / 0.072 us
+     - 36 LSB / 0.68 LSB x us / 0.060 us
+     - 34 LSB / 0.56 LSB x us / 0.046 us
+     - 33 LSB / 0.76 LSB x us / 0.071 us
    * - 511 to 512
-     - 42 LSB / 0.79 LSB x us / 0.063 us
-     - 40 LSB / 0.67 LSB x us / 0.074 us
-     - 40 LSB / 0.89 LSB x us / 0.064 us
+     - 41 LSB / 0.78 LSB x us / 0.062 us
+     - 39 LSB / 0.66 LSB x us / 0.074 us
+     - 39 LSB / 0.88 LSB x us / 0.064 us
 
 Over four mismatch samples the worst of the three large steps is 1.63 us (ss_cold sample 3),
 against the 2 us of the project's row settling_large. The reset was not simulated on its
@@ -361,25 +364,102 @@ A system that needs a clean pin current should wait out the wake-up time below.
      - ss_cold
      - ff_hot
    * - supply current with EN low
-     - 0.029 uA
-     - 0.023 uA
-     - 0.081 uA
+     - 0.035 uA
+     - 0.027 uA
+     - 0.229 uA
    * - pin current with EN low
      - 0.95 pA
      - 0.76 pA
      - 7.8 pA
    * - EN high until the pin stays within 0.5 LSB, code 768
-     - 9.9 us
-     - 13.8 us
-     - 8.4 us
+     - 10.2 us
+     - 13.9 us
+     - 8.5 us
    * - largest pin current above final after EN rises, code 768
-     - 139 LSB
-     - 453 LSB
-     - 336 LSB
+     - 138 LSB
+     - 452 LSB
+     - 318 LSB
 
-These come from scratch runs of the power_down and startup benches (``signoff sim
-signoff/ikatrim.toml BENCH --corner CORNER --samples 0``) on the circuit of commit d620c0b,
-nominal sample, with the core extracted. The wake-up time is the startup bench's.
+These come from run F (power_down and startup benches), nominal sample, with the core
+extracted. The wake-up time is the startup bench's.
+
+Supply rejection
+----------------
+
+VDD feeds the IP alone, with 50 mV of sine ripple; the reference current, VREF and the
+code buffers are on a quiet supply. The mean shift is the pin's mean over whole ripple
+periods against its mean before the ripple, extrapolated to zero time step from two runs.
+Run F, nominal sample, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mean shift, worst of codes 768 and 1023 at 1 MHz and 20 MHz
+     - 0.10 LSB
+     - 0.17 LSB
+     - 0.49 LSB
+   * - peak-to-peak at 1 MHz, codes 768 / 1023
+     - 81 / 86 LSB
+     - 73 / 78 LSB
+     - 73 / 80 LSB
+   * - peak-to-peak at 20 MHz, codes 768 / 1023
+     - 378 / 464 LSB
+     - 416 / 510 LSB
+     - 306 / 382 LSB
+   * - VDD to pin current at code 1023, 1 MHz / 20 MHz
+     - 91 / 473 uA/V
+     - 69 / 519 uA/V
+     - 84 / 387 uA/V
+
+The project's row ripple_shift holds the mean shift at 0.5 LSB over two mismatch samples at
+each corner; CI's run gives those (README). The ripple itself is not held: above the loop's
+crossover near 0.5 MHz, VDD's ripple reaches the pin, so a load that must not see it needs
+its own filter. A tenfold cut of the 20 MHz ripple was an aim of this release and is not
+reached (design notes, Supply rejection).
+
+SHARED_VREF
+
+.. image:: plots/supply_rejection_tt.png
+
+Response from VDD to the pin current at tt, codes 0, 512 and 1023 (``make
+supply-rejection-plot``, run PSR below).
+
+Zero-code output
+----------------
+
+At code 0 the pin still carries the bleed that keeps servo node A's master conducting, a few
+microamperes. It is not cancelled: a replica of the bleed at the copy's drain was planned and
+dropped, since it bowed the INL at low codes (design review, row U1). A load that needs
+zero current at code 0 should set EN low instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - zero-code current, 100 seeds (run Z)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mean
+     - 3.663 uA
+     - 3.947 uA
+     - 3.359 uA
+   * - sigma
+     - 0.148 uA
+     - 0.173 uA
+     - 0.125 uA
+   * - lowest to highest
+     - 3.371 to 4.026 uA
+     - 3.603 to 4.368 uA
+     - 3.113 to 3.668 uA
+   * - nominal sample (run F, top)
+     - 3.655 uA
+     - 3.937 uA
+     - 3.352 uA
+
 
 Curves
 ------

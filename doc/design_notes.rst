@@ -942,10 +942,10 @@ did not build it.
 Results
 ~~~~~~~
 
-Nominal sample, schematic blocks with the extracted core, commit d620c0b for the circuit
-(the rows and documents changed after it). The figures come from ``signoff sim
-signoff/ikatrim.toml BENCH --corner CORNER --samples 0 -j 1``, with BENCH power_down, startup
-or shared_vref as named in the first column.
+Nominal sample, schematic blocks with the extracted core, on the sources of commit f996cd9
+(run F of the section Supply rejection). The figures come from ``signoff sim
+signoff/ikatrim.toml BENCH --corner CORNER --samples 0 -j 1``, with BENCH power_down or
+startup as named in the first column.
 
 .. list-table::
    :header-rows: 1
@@ -956,9 +956,9 @@ or shared_vref as named in the first column.
      - ff_hot
      - limit
    * - supply current with EN low, uA (power_down)
-     - 0.029
-     - 0.023
-     - 0.081
+     - 0.035
+     - 0.027
+     - 0.229
      - 1 at tt, 10 at ff_hot
    * - pin current with EN low, pA (power_down)
      - 0.95
@@ -971,24 +971,24 @@ or shared_vref as named in the first column.
      - 1.98, 1.98
      -
    * - EN high until the pin stays within 0.5 LSB, us (power_down)
-     - 9.76
-     - 13.80
-     - 8.39
+     - 9.92
+     - 13.94
+     - 8.53
      -
    * - supply ramp / EN wake-up / ``ready_us``, us (startup)
-     - 8.03 / 9.85 / 9.85
-     - 11.92 / 13.78 / 13.78
-     - 6.64 / 8.38 / 8.38
+     - 8.10 / 10.20 / 10.20
+     - 12.06 / 13.94 / 13.94
+     - 6.82 / 8.49 / 8.49
      - 20
    * - wake-up excursion above final, LSB (startup)
-     - 139
-     - 453
-     - 336
+     - 138
+     - 452
+     - 318
      -
    * - supply current awake at code 768, mA (power_down)
-     - 0.350
-     - 0.344
-     - 0.354
+     - 0.374
+     - 0.367
+     - 0.381
      -
 
 The supply current asleep is leakage, and it still falls slowly through the window (19 nA at
@@ -1009,12 +1009,10 @@ tt. That is the excursion in the table.
 Shared VREF
 ~~~~~~~~~~~
 
-With one copy asleep and one at code 768 on a VREF fed through 1 kohm, and 50 mV of 20 MHz
-ripple on VDD, the active copy's mean pin current moves by 1.56 LSB at tt, and its pin ripples
-by 374 LSB peak to peak. VREF itself ripples by 19.7 mV peak to peak. The same run without
-the sleeping copy (a scratch copy of the deck with that instance deleted) gives 1.63 LSB,
-372 LSB and 22.3 mV, so the sleeping copy adds nothing, and the VREF ripple comes from the
-active copy itself. Both figures belong to the supply-rejection work on the active copy.
+shared_vref puts one copy asleep and one at code 768 on a VREF fed through 1 kohm, with 50 mV
+of 20 MHz ripple on VDD; the figures are the active copy's (run F, nominal sample). Its mean
+is read as in supply_rejection, from two time steps. A scratch copy of the deck with the
+sleeping copy deleted gives the comparison in the last columns.
 
 .. list-table::
    :header-rows: 1
@@ -1023,23 +1021,37 @@ active copy itself. Both figures belong to the supply-rejection work on the acti
      - tt
      - ss_cold
      - ff_hot
+     - tt, no sleeping copy
+     - ss_cold, no sleeping copy
    * - mean shift of the active pin, LSB
-     - 1.56
-     - SS_SHIFT
-     - FF_SHIFT
+     - -0.21
+     - 2.17
+     - 0.38
+     - -0.20
+     - -0.25
    * - peak-to-peak ripple of the active pin, LSB
-     - 374
-     - SS_PP
-     - FF_PP
+     - 379
+     - 410
+     - 307
+     - 378
+     - 416
    * - VREF ripple, mV peak to peak
-     - 19.7
-     - SS_VREF
-     - FF_VREF
+     - 20.4
+     - 24.9
+     - 18.9
+     - 23.2
+     - 24.6
 
-The locked rows with EN held high read as before: phase margin 69.9, 69.4 and 67.2 degrees
-(servo_ac), worst settling SETTLE_TT, SETTLE_SS and SETTLE_FF us (settle), transfer error
-0.267, 0.231 and 0.297 % and supply current 0.375, 0.370 and 0.380 mA (top), and
-compliance 0.172, 0.221 and 0.158 LSB at tt, ss_cold and ff_hot (nominal sample).
+VREF ripples by about 20 to 25 mV with or without the sleeping copy, so the ripple comes from
+the active copy itself: VDD's ripple reaches VREF through the gates that hang on it, and 1
+kohm does not hold it. The sleeping copy, whose Miller capacitors have both plates at VDD (design
+review, row U14), adds no ripple. SHARED_SS
+
+The locked rows with EN held high read as before (run F, nominal sample, tt, ss_cold and
+ff_hot): phase margin 69.8, 69.2 and 67.2 degrees (servo_ac), worst settling of the four
+steps 1.25, 1.28 and 1.26 us (settle), transfer error 0.274, 0.236 and 0.305 % and supply
+current 0.400, 0.393 and 0.406 mA at code 1023 (top), and compliance 0.175, 0.223 and 0.161
+LSB (compliance).
 
 Failures met
 ~~~~~~~~~~~~
@@ -1088,3 +1100,182 @@ twenty times that leakage from its node, which the power-down switch holds at VD
 at 1.965 V at ff_hot instead of 1.98 V. The clamp now takes PWR_N, and an nfet of W 1 L 1
 holds G at VSS while asleep. The current with EN low is back to 0.035 uA at tt and 0.229 uA
 at ff_hot, with NA and NB at VDD (the same bench and corners on the fixed circuit).
+
+Supply rejection
+----------------
+
+The IP sits beside noisy logic, so its pin must hold its mean against ripple on VDD. The
+bench supply_rejection feeds VDD to the IP alone, with the reference current, VREF and the
+interface buffers on a supply of their own. It gives the small-signal response from VDD to
+the pin current at codes 0, 512 and 1023 from 10 kHz to 100 MHz, and runs 50 mV of sine
+ripple at 1 MHz and 20 MHz at codes 768 and 1023. scripts/ripple.tcl averages the pin
+current over whole ripple periods and subtracts its mean over the quiet start of the same
+run. Each case runs at two time steps (4 and 2 ns at 1 MHz, 0.5 and 0.25 ns at 20 MHz) and
+the script extrapolates to zero step, because the mean that a run gives is off by an amount
+first order in its step (shown below). At 0.5 ns that error alone is 0.7 to 4.2 LSB at
+20 MHz and code 1023 (``shift_1023_20mhz_step_lsb``). The project's row ripple_shift holds the
+largest shift at 0.5 LSB with two mismatch samples at tt, ss_cold and ff_hot.
+
+What the circuit does
+~~~~~~~~~~~~~~~~~~~~~
+
+The mirror of the second release is the first release's (see What is built below). Nominal
+sample, ``signoff sim signoff/ikatrim.toml supply_rejection --corner CORNER --samples 0 -j 1``
+on the sources of commit f996cd9 (run F):
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply_rejection, nominal sample
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest mean shift, LSB (case)
+     - -0.10 (1023, 20 MHz)
+     - 0.17 (1023, 1 MHz)
+     - 0.49 (1023, 20 MHz)
+   * - first-order step error of that 20 MHz mean at 0.5 ns, LSB
+     - 1.05
+     - 4.16
+     - 0.72
+   * - peak-to-peak at 20 MHz, codes 768 / 1023, LSB
+     - 378 / 464
+     - 416 / 510
+     - 306 / 382
+   * - peak-to-peak at 1 MHz, codes 768 / 1023, LSB
+     - 81 / 86
+     - 73 / 78
+     - 73 / 80
+   * - VDD to pin at code 1023, 1 MHz / 20 MHz, uA/V
+     - 91 / 473
+     - 69 / 519
+     - 84 / 387
+
+The row holds the shift over two mismatch samples; CI's run gives those (README).
+
+The shift of 3.0 LSB at tt and 14.5 LSB at ss_cold that was measured on the first release
+outside the project's benches does not come out of this one, and the time step explains it.
+A scratch copy of run F's ss_cold deck ran code 1023 at 20 MHz at 1 ns and 0.125 ns as well.
+Read at one step, the shift is 13.8, 8.3, 4.1 and 2.0 LSB at 1, 0.5, 0.25 and 0.125 ns,
+halving with the step, and the extrapolations from 0.5 and 0.25 ns and from 0.25 and
+0.125 ns agree at -0.03 and -0.04 LSB. The 14.5 LSB measured outside is what a single run
+at about 1 ns reads. We did not find how that measurement was made, so this stays our
+reading of it. With the mean within its row, the work went into the ripple, where the aim
+was a tenfold cut at 20 MHz, to 38 to 51 LSB.
+
+Why the ripple is there
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Above the loop's crossover (0.3 to 0.5 MHz) the Miller capacitor ties gate line A to NA,
+which has no path to VDD. Master A and the copy share the gate line and both have their
+sources on VDD, so VDD's ripple lands on their source-gate voltage, and the copy passes it to
+the pin. The small-signal response at code 1023 rises from about 70 to 90 uA/V at 1 MHz, where the
+loop still takes some of it, to 390 to 520 uA/V at 20 MHz.
+
+Attempts
+~~~~~~~~
+
+Each line is a scratch copy of ikatrim_mirror run with ``signoff sim signoff/ikatrim.toml
+BENCH --corner CORNER --samples 0 -j 1`` (BENCH supply_rejection, servo_ac or settle),
+nominal sample, at tt unless a corner is named. Only vL was committed (d9390ca); it was taken
+out again in a13824f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - variant
+     - what changed
+     - outcome
+   * - f1
+     - copy gate filter alone, two sections of 4.5 kohm from gate line A with caps to VDD
+     - ripple cut tenfold, but the mean moved by -5.5 LSB: the filtered copy no longer
+       rectifies as the master does, and the loop's correction of the master's mean lands
+       on the pin (review row U10)
+   * - vA, vB
+     - filter, 20 pF from NA and from NB to VDD, 10 pF from gate line A to VDD, 5 pF from VCP
+       to VDD, 2.0 kohm (vA 0.7 kohm) in series with the Miller capacitor
+     - vB: shift 0.61, 0.52 and 0.16 LSB at tt, ss_cold and ff_hot, 20 MHz ripple 26 to 44
+       LSB, 1 MHz ripple up to 105 to 128 LSB; phase margin 56.1 degrees at tt (vA 52.0)
+       against 60
+   * - vC to vK
+     - caps on NB, gate line A and NA taken out or halved, Miller capacitor 30 pF, series
+       resistors up to 3.7 kohm
+     - without NB's cap 56.1 degrees (vC); without gate line A's cap or with 10 pF on the
+       nodes 60.7 and 61.4 degrees at tt (vD, vE, shift not taken); margin above 60 degrees
+       at every corner only where the shift rose to -2.3 to -2.9 LSB (vG, vH, no cap on gate
+       line A); 58.6 and 59.4 degrees left at ff_hot with a 30 pF Miller capacitor (vI, vK);
+       47.2 degrees at ss_cold with 3.7 kohm (vJ)
+   * - vL
+     - vB without NB's cap, Miller capacitor A at 35 pF
+     - margin 67.8, 61.8 and 64.5 degrees; shift 0.63, 0.53 and 0.11 LSB; ripple 26 to 45
+       LSB at 20 MHz. But 256 to 768 settled in 2.46 us at tt against 2 us, and 768 to 0 not
+       within its 3.5 us window
+   * - W1 to W3
+     - as vL with the Miller capacitor at 23 or 30 pF and the filter at four times the
+       resistance and a quarter of the capacitance, to load gate line A less
+     - worst small step 1.85 to 2.24 us, large steps above 2.2 us; shift 0.68 to 1.44 LSB
+   * - X1 to X4
+     - that filter alone, and with 10 pF on NA or on gate line A
+     - worst small step 1.74 to 1.82 us with the filter alone: the copy's own 5.5 pF of gate
+       sits behind the filter's resistance, so the copy lags; shift -4.5 to -16.7 LSB
+   * - Y1 to Y4
+     - no filter; 5 pF from VCP to VDD, with 0, 10 or 20 pF from NA to VDD
+     - VCP's cap changed nothing measurable (ripple 377 / 464 LSB, shift 0.07 LSB). 20 pF on
+       NA cut the ripple to 161 / 217 LSB, but 768 to 0 no longer settled within its window:
+       after a large fall only the bleed discharges NA
+   * - Y5, Y6
+     - no filter, VCP's cap, 10 pF from gate line A to VDD (Y6 with 2.0 kohm)
+     - ripple 223 / 293 LSB, shift 0.05, 0.18 and 0.47 LSB, margin 66.6, 68.5 and 63.8
+       degrees, settling 1.30 / 1.66 us at tt; but 1023 to 0 took 2.14 us at ff_hot
+   * - G1, G2
+     - as Y5 with 3.2 or 6.4 pF on gate line A
+     - 1023 to 0 at ff_hot 1.54 and 1.95 us (worst large step 1.60 and 1.95 us); G1 ripple
+       316 / 400 LSB at tt, shift 0.21 to 0.31 LSB over two samples at ff_hot
+   * - G1 without VCP's cap
+     - 3.2 pF on gate line A alone (not committed; the first release's mirror with that one
+       device added, in the sources of 5216cf4)
+     - ripple 315 / 399 LSB at tt, 346 / 437 at ss_cold, 252 / 324 at ff_hot; settling and
+       margin as before; but the wake-up excursion rose from 138 to 326 LSB at tt and from
+       452 to 532 LSB at ss_cold (startup; we did not look further into why)
+
+Every variant that cut the ripple by more than a third slowed the settling past a row.
+The capacitance that holds the master's gate to VDD is charged by the servo's 6.4 uA on
+every step, a cap on NA is discharged by the bleed alone after a large fall, and a Miller
+capacitor large enough to give the margin back lowers the crossover. We stopped there. A
+servo output stage that gives the gate line more current on large moves is where we would
+look next; it was not tried.
+
+What is built
+~~~~~~~~~~~~~
+
+The mirror stays as in the first release. A sixth off the 20 MHz ripple was not worth a
+wake-up excursion more than twice as large, and nothing cheaper moved the ripple. What the
+second release adds is the bench and the row: the mean holds within 0.5 LSB on this bench,
+and the ripple is given in the datasheet as it is.
+
+The figures are those of the table at the top of this section (run F).
+
+The tenfold cut of the 20 MHz ripple is not reached. No filter resistor was added, so the
+pin's noise is as the first release's and the noise estimate was not taken again.
+
+Failures met
+~~~~~~~~~~~~
+
+**Tenfold cut, settling lost.** vL (commit d9390ca) met the mean and cut the ripple tenfold
+with margin above 60 degrees, and was committed before its settle run came back: 2.46 us on
+256 to 768 at tt, against the specification's 2 us. The phase margin had been bought with a
+larger Miller capacitor and the filter and node caps load the gate line, so the loop was
+both slower and slew-limited. Taken out in a13824f. Every later variant ran settle, servo_ac
+and supply_rejection together before it was judged.
+
+**A shift read as fixed that was never there.** With no filter and 5 pF from VCP to VDD
+(Y1) the shift fell to 0.07 LSB at tt, and we first took VCP's cap for the fix of the first
+release's 3.0 LSB; commit a13824f says so. The first release's own mirror then gave the same
+figures on the same bench. The cap came out again (f996cd9), and the shift turned out to be
+the time step's (above). Since then each variant is judged against the first release run on
+the same bench at the same corner.
+
+**Shared VREF read at one step.** shared_vref first ran its ripple at a 1 ns step and read
+the mean from that one run, so its 1.56 LSB at tt was mostly the step's error. It now runs
+two steps and extrapolates with ripple.tcl, as supply_rejection does.

@@ -288,3 +288,114 @@ budget in every bench; the logic bench catches its planted fault; the model agre
 sweep within 0.004 LSB at another seed, so the block bench and the sweep draw the same
 mismatch; the ladder's superposition, the offsets against each node's own current and the
 mirror's Hermite transfer; the offset's share at code 31, about 0.03 LSB.
+
+Fourth review: the second release's plan
+----------------------------------------
+
+The plan for the second release went to one reviewer with the specification, the plan and
+the first release's netlists, who worked by reading and hand calculation. Two faults were
+found after that on the first release by benches outside the project's own (U8, U9), and a
+fifth review of supply rejection, large steps and power-down added U10 to U14. The table
+keeps them together with what was built; the figures of the last column are in the design
+notes and the datasheet, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - A bleed replica at the copy's drain would leave the copy's cascode in weak inversion
+       at a different current from the master's, an INL bow of about -0.4 to -1.2 LSB at
+       codes 50 to 200.
+     - serious
+     - No replica. The zero-code output stays and is given per corner with its spread.
+     - linearity at every corner; top prints ``zero_code_ua``; ``make zero-code``
+       (doc/zero_code_records.rst)
+   * - U2
+     - EN wake-up drags NA down through the Miller capacitor, and the master's extra charge
+       reaches the pin as an excursion above final.
+     - serious
+     - Measured and given. A dump path at the copy's drain was tried (commit 3316601) and
+       taken out (d620c0b): it powered up holding the pin at zero and its release spike was
+       larger. An EN switch in each Miller path was tried (3e592e3) and taken out (0217cd2):
+       the open plate leaked back and the excursion grew. The excursion stands, well above
+       1 LSB (design notes, Power-down).
+     - startup, supply ramp and EN wake-up at every corner, ``wake_excursion_lsb``
+   * - U3
+     - The VCP divider draws about 20 uA with EN low.
+     - serious
+     - A header pfet at the divider's top, gated by PB, which power-down takes to VDD.
+     - power_down at every corner; rows off_supply_current and off_supply_current_hot
+   * - U4
+     - A replica's residual leaves about 4 % of copies above 1 uA at code 0.
+     - serious
+     - Moot: no replica (U1).
+     - none
+   * - U5
+     - The planned outline needs 65 % device fill; the first release's core had 25 %.
+     - serious
+     - Not built yet: the area work and the macro.
+     - signoff/pending, area_diet and macro
+   * - U6
+     - Floating NA and NB couple up above VDD on power-down entry.
+     - minor
+     - NA and NB are pulled to VDD (not to VREF, see U14) by pfets in ikatrim_power while
+       EN is low.
+     - power_down prints NA and NB with EN low
+   * - U7
+     - The leaf rows are weaker than the plan's budgets.
+     - minor
+     - The leaves' configurations are not built yet.
+     - signoff/pending, servo_drawn, mirror_drawn and bias_drawn
+   * - U8
+     - 50 mV of VDD ripple at 20 MHz moved the pin's mean by 3.0 LSB at tt and 14.5 LSB
+       at ss_cold, with 290 to 400 LSB of ripple.
+     - serious
+     - On the project's bench the first release moves the mean by at most 0.49 LSB
+       (ff_hot, nominal sample), so the 3.0 and 14.5 LSB did not reproduce; how they were
+       taken is not known here. 3.2 pF from gate line A to VDD cuts the 20 MHz ripple by
+       about a sixth. A copy gate filter with caps on NA and gate line A cut it tenfold
+       (d9390ca) but failed the settling rows and was taken out (a13824f). The tenfold cut
+       is not reached (design notes, Supply rejection).
+     - supply_rejection at every corner; row ripple_shift
+   * - U9
+     - 1023 to 0 cut the copy off for about 3.8 us and settled after 7.1 us.
+     - serious
+     - ikatrim_clamp on each servo node, about 57 mV above VREF, sinks the master's excess
+       to VSS.
+     - settle's steps 768 to 0, 0 to 1023 and 1023 to 0; row settling_large
+   * - U10
+     - With only the copy's gate filtered, the master still rectifies its ripple and the
+       loop's correction lands on the pin.
+     - serious
+     - Confirmed by simulation: the filter alone moved the mean by -5.5 LSB at tt. No copy
+       filter is built, so master and copy rectify alike.
+     - supply_rejection at codes 768 and 1023, every corner
+   * - U11
+     - One filter pole falls short of a tenfold cut, and VCP's divider leaves a ripple path.
+     - serious
+     - The two-section filter and 5 pF from VCP to VDD were built with U8's filter and taken
+       out with it; without the filter VCP's cap moved no figure. The tenfold cut is not
+       reached.
+     - supply_rejection, ``pp_768_20mhz_lsb`` and ``pp_1023_20mhz_lsb``
+   * - U12
+     - Compensation referenced to VDD makes two integrators.
+     - serious
+     - Option dropped; the Miller capacitors stay on the gate lines.
+     - servo_ac
+   * - U13
+     - 1023 to 0 lifts NA by 0.17 V to 0.19 V and only the bleed pulls it back.
+     - serious
+     - The clamp of U9.
+     - settle's large steps under settling_large
+   * - U14
+     - NA and NB clamped to VREF while asleep would hold the Miller capacitors between VDD
+       and a shared VREF and inject VDD ripple into it.
+     - serious
+     - NA and NB go to VDD while asleep, so the Miller capacitors see no VREF.
+     - shared_vref, two copies on one VREF through 1 kohm, one asleep
