@@ -1010,42 +1010,35 @@ Shared VREF
 ~~~~~~~~~~~
 
 shared_vref puts one copy asleep and one at code 768 on a VREF fed through 1 kohm, with 50 mV
-of 20 MHz ripple on VDD; the figures are the active copy's (run F, nominal sample). Its mean
-is read as in supply_rejection, from two time steps. A scratch copy of the deck with the
-sleeping copy deleted gives the comparison in the last columns.
+of 20 MHz ripple on VDD; the figures are the active copy's, nominal sample, from ``make
+shared-vref`` (run V, commit ead75df). Its mean is read as in supply_rejection, from two time
+steps, here 0.25 and 0.125 ns.
 
 .. list-table::
    :header-rows: 1
 
-   * - shared_vref
+   * - shared_vref (run V)
      - tt
      - ss_cold
      - ff_hot
-     - tt, no sleeping copy
-     - ss_cold, no sleeping copy
    * - mean shift of the active pin, LSB
-     - -0.21
-     - 2.17
-     - 0.38
-     - -0.20
-     - -0.25
+     - SV_SHIFT_TT
+     - SV_SHIFT_SS
+     - SV_SHIFT_FF
    * - peak-to-peak ripple of the active pin, LSB
-     - 379
-     - 410
-     - 307
-     - 378
-     - 416
+     - SV_PP_TT
+     - SV_PP_SS
+     - SV_PP_FF
    * - VREF ripple, mV peak to peak
-     - 20.4
-     - 24.9
-     - 18.9
-     - 23.2
-     - 24.6
+     - SV_VREF_TT
+     - SV_VREF_SS
+     - SV_VREF_FF
 
-VREF ripples by about 20 to 25 mV with or without the sleeping copy, so the ripple comes from
-the active copy itself: VDD's ripple reaches VREF through the gates that hang on it, and 1
-kohm does not hold it. The sleeping copy, whose Miller capacitors have both plates at VDD (design
-review, row U14), adds no ripple. SHARED_SS
+At ss_cold a scratch copy of the deck without the sleeping copy reads -0.24 LSB, 416 LSB
+and 24.6 mV, and VREF ripples by about as much at tt (23.2 mV), so the ripple on VREF comes
+from the active copy itself: VDD's ripple reaches VREF through the gates that hang on it, and
+1 kohm does not hold it. The sleeping copy, whose Miller capacitors have both plates at VDD
+(design review, row U14), adds nothing that these figures can tell.
 
 The locked rows with EN held high read as before (run F, nominal sample, tt, ss_cold and
 ff_hot): phase margin 69.8, 69.2 and 67.2 degrees (servo_ac), worst settling of the four
@@ -1177,8 +1170,9 @@ Attempts
 
 Each line is a scratch copy of ikatrim_mirror run with ``signoff sim signoff/ikatrim.toml
 BENCH --corner CORNER --samples 0 -j 1`` (BENCH supply_rejection, servo_ac or settle),
-nominal sample, at tt unless a corner is named. Only vL was committed (d9390ca); it was taken
-out again in a13824f.
+nominal sample, at tt unless a corner is named. f1 and vA to vK ran on the sources of commit
+c5aa54a, the others on those of d9390ca or later. vL was committed (d9390ca) and replaced by
+Y5 in a13824f, which f996cd9 took out again; the other variants were not committed.
 
 .. list-table::
    :header-rows: 1
@@ -1279,3 +1273,12 @@ the same bench at the same corner.
 **Shared VREF read at one step.** shared_vref first ran its ripple at a 1 ns step and read
 the mean from that one run, so its 1.56 LSB at tt was mostly the step's error. It now runs
 two steps and extrapolates with ripple.tcl, as supply_rejection does.
+
+**Shared VREF extrapolated from too coarse a step.** The first two-step version of
+shared_vref ran at 0.5 and 0.25 ns and printed a shift of 2.17 LSB at ss_cold with the
+sleeping copy, against -0.25 LSB without it. A third run at 0.125 ns (scratch copies of both
+decks) showed why: with the sleeping copy the single-step readings were 2.57, 2.37 and 1.16
+LSB at 0.5, 0.25 and 0.125 ns, so the error was not yet first order at 0.5 ns, and the pair
+0.25 and 0.125 ns gives -0.06 LSB; without it, 5.41, 2.58 and 1.17 LSB give -0.25 and -0.24
+LSB from either pair. The bench now runs at 0.25 and 0.125 ns. Its two copies make it about
+15 minutes a corner, and since it gates nothing it left CI for ``make shared-vref``.
