@@ -116,12 +116,12 @@ A typical load, as the benches drive it:
 Results
 -------
 
-Every row of the specification, from CI's run of commit 1f37301 (run R below), with the
-worst mismatch sample at the worst corner of tt, ss_cold (ss, 1.62 V, -20 C, high
-resistors) and ff_hot (ff, 1.98 V, 105 C, low resistors). "Extracted" means the core
-extracted from its layout and the other blocks as schematics with junction areas and
-estimated wire loads; signoff's tables call this "on the schematic" because not every block
-is drawn.
+Every row of the specification and of the project's own, from CI's run of commit 7fad511
+(run R below), with the worst mismatch sample at the worst corner of tt, ss_cold (ss,
+1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low resistors). "Extracted"
+means the core extracted from its layout and the other blocks as schematics with junction
+areas and estimated wire loads; signoff's tables call this "on the schematic" because not
+every block is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -135,44 +135,44 @@ is drawn.
      - from
    * - DNL, 8 samples at each corner
      - 0.5 LSB
-     - 0.28 LSB
-     - 0.22 LSB
-     - tt sample 3
+     - 0.24 LSB
+     - 0.26 LSB
+     - ss_cold sample 3
      - extracted
    * - INL, 8 samples
      - 1 LSB
-     - 0.73 LSB
-     - 0.27 LSB
-     - ff_hot sample 8
+     - 0.92 LSB
+     - 0.08 LSB
+     - ss_cold sample 2
      - extracted
-   * - INL, stretch, nominal sample
+   * - INL, stretch, 8 samples
      - 0.5 LSB
-     - 0.28 LSB
-     - 0.22 LSB
-     - ff_hot
+     - 0.92 LSB
+     - missed, printed only
+     - ss_cold sample 2
      - extracted
    * - compliance, pin 0.2 V to 1.0 V at code 1023, 8 samples
      - 0.5 LSB
      - 0.23 LSB
      - 0.27 LSB
-     - ss_cold sample 5
+     - ss_cold sample 2
      - extracted
    * - compliance with VDD at 1.62 V (project row), 8 samples
      - 0.5 LSB
      - 0.34 LSB
      - 0.16 LSB
-     - ff_hot at 1.62 V, sample 5
+     - ff_hot at 1.62 V, sample 2
      - extracted
-   * - compliance to 1.1 V at 1.62 V, stretch
+   * - compliance to 1.1 V at 1.62 V, stretch, 8 samples
      - 0.5 LSB
-     - 0.79 LSB
+     - 0.80 LSB
      - missed, printed only
-     - ff_hot at 1.62 V
+     - ff_hot at 1.62 V, sample 2
      - extracted
    * - phase margin, both loops, both views, 4 samples
      - 60 deg
-     - 66.9 deg
-     - 6.9 deg
+     - 66.8 deg
+     - 6.8 deg
      - ff_hot sample 2
      - extracted
    * - settling 256 to 768, 4 samples
@@ -187,10 +187,16 @@ is drawn.
      - 0.70 us
      - ss_cold sample 4
      - extracted
+   * - settling, worst of 768 to 0, 0 to 1023 and 1023 to 0 (project row), 4 samples
+     - 2 us
+     - 1.63 us
+     - 0.37 us
+     - ss_cold sample 4
+     - extracted
    * - supply current at code 1023
      - 0.7 mA
-     - 0.375 mA
-     - 0.325 mA
+     - 0.400 mA
+     - 0.300 mA
      - tt
      - extracted
    * - transfer error at tt, codes loaded through the register
@@ -201,20 +207,44 @@ is drawn.
      - extracted
    * - transfer error, 4 samples
      - 2 %
-     - 0.79 %
-     - 1.21 %
-     - ss_cold sample 4
+     - 0.58 %
+     - 1.42 %
+     - ss_cold sample 2
      - extracted
-   * - start-up to code 768, 4 samples
+   * - start-up to code 768, supply ramp and EN wake-up, 4 samples
      - 20 us
-     - 12.0 us
-     - 8.0 us
+     - 14.0 us
+     - 6.0 us
      - ss_cold sample 1
+     - extracted
+   * - supply current with EN low at tt (project row), 2 samples
+     - 1 uA
+     - 0.036 uA
+     - 0.964 uA
+     - tt sample 2
+     - extracted
+   * - supply current with EN low at ff_hot (project row), 2 samples
+     - 10 uA
+     - 0.229 uA
+     - 9.77 uA
+     - ff_hot sample 1
+     - extracted
+   * - pin current with EN low (project row), 2 samples
+     - 0.1 uA
+     - 7.9 pA
+     - 0.1 uA
+     - ff_hot sample 1
+     - extracted
+   * - mean shift, 50 mV of VDD ripple at 1 and 20 MHz (project row), 2 samples
+     - 0.5 LSB
+     - 0.33 LSB
+     - 0.17 LSB
+     - ff_hot sample 1
      - extracted
    * - NA - NB offset, sigma over 30 seeds (project row)
      - 0.375 mV
-     - 0.336 mV
-     - 0.039 mV
+     - 0.362 mV
+     - 0.013 mV
      - tt
      - extracted
    * - model against transistors, all codes, 8 samples
@@ -239,7 +269,7 @@ is drawn.
      - 0 ns
      - 0.32 ns
      - 0.32 ns
-     - fast hold
+     - the flow's corners
      - routed logic
    * - routing and design-rule violations of the logic
      - 0
@@ -257,15 +287,15 @@ is drawn.
 Runs:
 
 - R: ``signoff run signoff/ikatrim.toml`` and ``signoff run signoff/ikatrim_core.toml`` in
-  ``.ci/run`` on a clean clone of commit 1f37301, HOME empty, 2026-12-24.
+  ``.ci/run`` on a clean clone of commit 7fad511, HOME empty, 8 cores, 686 s, 2026-12-25.
 - M: ``make records`` at commit d53c306 (doc/linearity_records.rst).
 - P: ``make datasheet-plots`` on the sources of commit 1b7a8cc, nominal sample (the curves
   below). The model's output conductance has been taken across the pin's range since then,
   which moves its sweep by less than 1e-5 LSB.
 - F: ``signoff sim signoff/ikatrim.toml BENCH --corner C --samples 0 -j 1`` for top,
-  settle, servo_ac, startup, power_down, shared_vref, supply_rejection and compliance at tt,
-  ss_cold and ff_hot, on the sources of commit f996cd9 (shared_vref with its deck as
-  committed after it), nominal sample, outside CI, 2026-12-25.
+  settle, servo_ac, startup, power_down, supply_rejection and compliance at tt, ss_cold and
+  ff_hot, on the sources of commit f996cd9, nominal sample, outside CI, 2026-12-25.
+- V: ``make shared-vref`` at commit 7fad511, its three corners run side by side.
 - Z: ``make zero-code`` (doc/zero_code_records.rst).
 - PSR: ``make supply-rejection-plot`` at commit 1fc18c8; its gnuplot step was run again by
   hand on the same data, since gnuplot had to be installed first.
@@ -283,18 +313,18 @@ Other figures
    * - quantity
      - value
      - from
-   * - zero-code output (the bleed)
-     - 3.16 uA to 4.15 uA
-     - R, linearity, every sample
+   * - zero-code output (the bleed), every linearity sweep
+     - 3.11 uA to 4.27 uA
+     - R, linearity, 8 samples at each corner
    * - supply current at code 1023, tt
-     - 0.400 mA with the node clamps (0.375 mA in run R, without them)
-     - S, top
+     - 0.400 mA
+     - R, top
    * - core area as drawn
-     - 0.144 mm2 (144,281 um2)
+     - 0.144 mm2 (144,280 um2)
      - R, ikatrim_core
    * - output noise density at code 512, tt
      - 28.3 pA/sqrt(Hz) at 1 kHz, 11.6 at 10 kHz, 8.5 at 100 kHz, 10.7 at 1 MHz
-     - P, benches/noise.sp
+     - P, benches/noise.sp, first release's circuit
    * - output noise density at code 1023, tt
      - 41.2 pA/sqrt(Hz) at 1 kHz, 17.1 at 10 kHz, 12.9 at 100 kHz, 16.6 at 1 MHz
      - P, benches/noise.sp
@@ -335,8 +365,8 @@ the integral of the distance from final up to the settling time.
      - 39 LSB / 0.66 LSB x us / 0.074 us
      - 39 LSB / 0.88 LSB x us / 0.064 us
 
-Over four mismatch samples the worst of the three large steps is 1.63 us (ss_cold sample 3),
-against the 2 us of the project's row settling_large. The reset was not simulated on its
+Over four mismatch samples the worst of the three large steps is 1.63 us (ss_cold sample 4,
+run R), against the 2 us of the project's row settling_large. The reset was not simulated on its
 own; it clears the register, and the switches then move as on a load of code 0.
 
 The noise figures are an estimate from ngspice's ``.noise`` at the operating point, with
@@ -345,7 +375,7 @@ and its devices are silent in a transient.
 
 The model is static. It gives the final pin current of a code at once, while the circuit
 takes up to 1.30 us to settle within 0.5 LSB after a load (row settling), and up to 1.63 us
-after a step that empties a servo node (run S).
+after a step that empties a servo node (run R).
 
 Power-down
 ----------
