@@ -1022,20 +1022,20 @@ steps, here 0.25 and 0.125 ns.
      - ss_cold
      - ff_hot
    * - mean shift of the active pin, LSB
-     - SV_SHIFT_TT
-     - SV_SHIFT_SS
-     - SV_SHIFT_FF
+     - -0.19
+     - -0.05
+     - 0.25
    * - peak-to-peak ripple of the active pin, LSB
-     - SV_PP_TT
-     - SV_PP_SS
-     - SV_PP_FF
+     - 379
+     - 409
+     - 307
    * - VREF ripple, mV peak to peak
-     - SV_VREF_TT
-     - SV_VREF_SS
-     - SV_VREF_FF
+     - 20.4
+     - 25.3
+     - 18.9
 
 At ss_cold a scratch copy of the deck without the sleeping copy reads -0.24 LSB, 416 LSB
-and 24.6 mV, and VREF ripples by about as much at tt (23.2 mV), so the ripple on VREF comes
+and 24.6 mV (steps of 0.25 and 0.125 ns, see the last failure below), and VREF ripples by about as much at tt (23.2 mV), so the ripple on VREF comes
 from the active copy itself: VDD's ripple reaches VREF through the gates that hang on it, and
 1 kohm does not hold it. The sleeping copy, whose Miller capacitors have both plates at VDD
 (design review, row U14), adds nothing that these figures can tell.
@@ -1281,4 +1281,5 @@ decks) showed why: with the sleeping copy the single-step readings were 2.57, 2.
 LSB at 0.5, 0.25 and 0.125 ns, so the error was not yet first order at 0.5 ns, and the pair
 0.25 and 0.125 ns gives -0.06 LSB; without it, 5.41, 2.58 and 1.17 LSB give -0.25 and -0.24
 LSB from either pair. The bench now runs at 0.25 and 0.125 ns. Its two copies make it about
-15 minutes a corner, and since it gates nothing it left CI for ``make shared-vref``.
+25 minutes a corner with three side by side, and since it gates nothing it left CI for
+``make shared-vref``.

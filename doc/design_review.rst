@@ -398,4 +398,5 @@ notes and the datasheet, each with its run.
        and a shared VREF and inject VDD ripple into it.
      - serious
      - NA and NB go to VDD while asleep, so the Miller capacitors see no VREF.
-     - shared_vref, two copies on one VREF through 1 kohm, one asleep
+     - shared_vref (``make shared-vref``, outside CI), two copies on one VREF through
+       1 kohm, one asleep

@@ -144,7 +144,7 @@ On a fresh machine, from the repository's root:
 | `make plots` | the worst settle step with its servo nodes and gate lines, doc/plots/settle_256_768_ss_cold.png (needs gnuplot) |
 | `make datasheet-plots` | the datasheet's curves in doc/plots/ from fresh runs at the corners they name (needs gnuplot) |
 | `make flow` | the stock OpenROAD flow on register and decoder, one core, work folder build/flow; prints the worst slack and the violations |
-| `make shared-vref` | two copies on one VREF, one asleep, with 20 MHz ripple on VDD, at tt, ss_cold and ff_hot; prints the active pin's mean shift and ripple and VREF's ripple (about 15 minutes a corner) |
+| `make shared-vref` | two copies on one VREF, one asleep, with 20 MHz ripple on VDD, at tt, ss_cold and ff_hot; prints the active pin's mean shift and ripple and VREF's ripple (about 27 minutes a corner) |
 | `make zero-code` | the converter's current at code 0 over 100 seeds at each corner, into doc/zero_code_records.rst |
 | `make supply-rejection-plot` | the response from VDD to the pin at tt, doc/plots/supply_rejection_tt.png (needs gnuplot) |
 | `make records` | the model's DNL and INL over 100 seeds at each corner, from block benches in place, into doc/linearity_records.rst (about 300 runs) |
@@ -174,7 +174,7 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 | top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 25 to 31 s |
 | startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded; later EN is low for 6 us. scripts/startup.tcl gives the worse of the two start-ups and the wake-up's excursion | 24 to 29 s |
 | power_down | off_supply_current, off_supply_current_hot, off_pin_current | code 768, EN low for 10 us: supply and pin current asleep, NA and NB, and the wake-up time (scripts/settle.tcl) | 17 to 23 s |
-| shared_vref | none, printed only | two copies on one VREF through 1 kohm, one asleep, one at 768, 50 mV of 20 MHz ripple on VDD from 2.5 us; the active pin's mean shift and ripple by scripts/ripple.tcl from two time steps, and VREF's ripple. Run by `make shared-vref` (signoff/records), not in CI | not in CI; about 15 minutes a corner |
+| shared_vref | none, printed only | two copies on one VREF through 1 kohm, one asleep, one at 768, 50 mV of 20 MHz ripple on VDD from 2.5 us; the active pin's mean shift and ripple by scripts/ripple.tcl from two time steps, and VREF's ripple. Run by `make shared-vref` (signoff/records), not in CI | not in CI; about 27 minutes a corner, three side by side |
 | supply_rejection | ripple_shift | VDD alone rippled: small-signal response to the pin at codes 0, 512 and 1023 from 10 kHz to 100 MHz, then 50 mV of sine at 1 MHz and 20 MHz at codes 768 and 1023, each at two time steps; scripts/ripple.tcl gives the mean shift over whole periods, extrapolated to zero step, and the peak-to-peak | 132 to 138 s |
 | offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 1 to 3 s |
 | logic | logic_bench, logic_reset | command bench: the register's testbench and reset test around the model in Icarus (scripts/logic.tcl) | 1 s |
