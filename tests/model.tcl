@@ -4,24 +4,7 @@ set root [file dirname $here]
 set cases [file join $here cases model]
 source [file join $root scripts model.tcl]
 
-set npass 0; set nfail 0
-proc pass {name} { incr ::npass; puts "PASS $name" }
-proc miss {name why} { incr ::nfail; puts "FAIL $name: $why" }
-proc near {name got want tolerance} {
-    if {[string is double -strict $got] && abs($got - $want) <= $tolerance} {
-        pass $name
-    } else {
-        miss $name "got '$got', expected $want within $tolerance"
-    }
-}
-proc refused {name pattern body} {
-    if {[catch {uplevel 1 $body} msg] && [string match -nocase *$pattern* $msg]} {
-        pass $name
-    } else {
-        miss $name "expected an error with '$pattern', got '$msg'"
-    }
-}
-
+source [file join $here checks.tcl]
 # A made-up DAC with every parameter known: unequal legs and units, servo A
 # 0.1 mV high and servo B 0.2 mV low, a ladder conductance of (k + j + 1) uS
 # between legs k and j and 0.5 uS from each leg to the termination

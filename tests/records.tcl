@@ -4,24 +4,7 @@ set root [file dirname $here]
 set cases [file join $here cases records]
 source [file join $root scripts records.tcl]
 
-set npass 0; set nfail 0
-proc pass {name} { incr ::npass; puts "PASS $name" }
-proc miss {name why} { incr ::nfail; puts "FAIL $name: $why" }
-proc near {name got want tolerance} {
-    if {[string is double -strict $got] && abs($got - $want) <= $tolerance} {
-        pass $name
-    } else {
-        miss $name "got '$got', expected $want within $tolerance"
-    }
-}
-proc refused {name pattern body} {
-    if {[catch {uplevel 1 $body} msg] && [string match -nocase *$pattern* $msg]} {
-        pass $name
-    } else {
-        miss $name "expected an error with '$pattern', got '$msg'"
-    }
-}
-
+source [file join $here checks.tcl]
 # three seeds, the worst in the middle, figures in either order in a log
 lassign [records::runs [file join $cases good]] runs failed
 near runs_count [llength $runs] 3 0

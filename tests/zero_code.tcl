@@ -4,24 +4,7 @@ set root [file dirname $here]
 set cases [file join $here cases zero_code]
 source [file join $root scripts zero_code.tcl]
 
-set npass 0; set nfail 0
-proc pass {name} { incr ::npass; puts "PASS $name" }
-proc miss {name why} { incr ::nfail; puts "FAIL $name: $why" }
-proc near {name got want tolerance} {
-    if {[string is double -strict $got] && abs($got - $want) <= $tolerance} {
-        pass $name
-    } else {
-        miss $name "got '$got', expected $want within $tolerance"
-    }
-}
-proc refused {name pattern body} {
-    if {[catch {uplevel 1 $body} msg] && [string match -nocase *$pattern* $msg]} {
-        pass $name
-    } else {
-        miss $name "expected an error with '$pattern', got '$msg'"
-    }
-}
-
+source [file join $here checks.tcl]
 # three seeds
 set values [zero_code::values [file join $cases good]]
 near count [llength $values] 3 0
