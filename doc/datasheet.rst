@@ -116,7 +116,7 @@ A typical load, as the benches drive it:
 Results
 -------
 
-Every row of the specification and of the project's own, from CI's run of commit 7fad511
+Every row of the specification and of the project's own, from CI's run of commit 0a9665f
 (run R below), with the worst mismatch sample at the worst corner of tt, ss_cold (ss,
 1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low resistors). "Extracted"
 means the core extracted from its layout and the other blocks as schematics with junction
@@ -287,7 +287,7 @@ every block is drawn.
 Runs:
 
 - R: ``signoff run signoff/ikatrim.toml`` and ``signoff run signoff/ikatrim_core.toml`` in
-  ``.ci/run`` on a clean clone of commit 7fad511, HOME empty, 8 cores, 686 s, 2026-12-25.
+  ``.ci/run`` on a clean clone of commit 0a9665f, HOME empty, 8 cores, 658 s, 2026-12-25.
 - M: ``make records`` at commit d53c306 (doc/linearity_records.rst).
 - P: ``make datasheet-plots`` on the sources of commit 1b7a8cc, nominal sample (the curves
   below). The model's output conductance has been taken across the pin's range since then,
@@ -295,7 +295,8 @@ Runs:
 - F: ``signoff sim signoff/ikatrim.toml BENCH --corner C --samples 0 -j 1`` for top,
   settle, servo_ac, startup, power_down, supply_rejection and compliance at tt, ss_cold and
   ff_hot, on the sources of commit f996cd9, nominal sample, outside CI, 2026-12-25.
-- V: ``make shared-vref`` at commit 7fad511, its three corners run side by side.
+- V: the command of ``make shared-vref`` at commit 7fad511, its three corners run side by
+  side.
 - Z: ``make zero-code`` (doc/zero_code_records.rst).
 - PSR: ``make supply-rejection-plot`` at commit 1fc18c8; its gnuplot step was run again by
   hand on the same data, since gnuplot had to be installed first.
@@ -446,7 +447,7 @@ Run F, nominal sample, with the core extracted.
      - 84 / 387 uA/V
 
 The project's row ripple_shift holds the mean shift at 0.5 LSB over two mismatch samples at
-each corner; CI's run gives those (README). The ripple itself is not held: above the loop's
+each corner; its worst is 0.33 LSB at ff_hot sample 1 (run R). The ripple itself is not held: above the loop's
 crossover near 0.5 MHz, VDD's ripple reaches the pin, so a load that must not see it needs
 its own filter. A tenfold cut of the 20 MHz ripple was an aim of this release and is not
 reached (design notes, Supply rejection).
@@ -460,7 +461,7 @@ holds its Miller capacitors at VDD and adds nothing that these figures can tell.
 .. image:: plots/supply_rejection_tt.png
 
 Response from VDD to the pin current at tt, codes 0, 512 and 1023 (``make
-supply-rejection-plot``, run PSR below).
+supply-rejection-plot``, run PSR, listed under Results).
 
 Zero-code output
 ----------------

@@ -1010,8 +1010,8 @@ Shared VREF
 ~~~~~~~~~~~
 
 shared_vref puts one copy asleep and one at code 768 on a VREF fed through 1 kohm, with 50 mV
-of 20 MHz ripple on VDD; the figures are the active copy's, nominal sample, from ``make
-shared-vref`` (run V, commit ead75df). Its mean is read as in supply_rejection, from two time
+of 20 MHz ripple on VDD; the figures are the active copy's, nominal sample, from the
+command of ``make shared-vref`` run for its three corners side by side (run V, commit 7fad511). Its mean is read as in supply_rejection, from two time
 steps, here 0.25 and 0.125 ns.
 
 .. list-table::
@@ -1144,7 +1144,8 @@ on the sources of commit f996cd9 (run F):
      - 69 / 519
      - 84 / 387
 
-The row holds the shift over two mismatch samples; CI's run gives those (README).
+The row holds the shift over two mismatch samples; in CI's run of commit 0a9665f its worst was
+0.33 LSB, at ff_hot sample 1.
 
 The shift of 3.0 LSB at tt and 14.5 LSB at ss_cold that was measured on the first release
 outside the project's benches does not come out of this one, and the time step explains it.

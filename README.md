@@ -75,8 +75,8 @@ small step. At VREF the clamp is off and leaks under 1 nA at 105 C.
 ## Results
 
 doc/datasheet.rst gives every row with its limit, worst figure, margin and source, and the
-main curves. In short, from CI's run of commit 7fad511 (run R: `.ci/run` on a clean clone,
-HOME empty, 2026-12-25, 686 s on this machine's 8 cores, planted faults included), with the
+main curves. In short, from CI's run of commit 0a9665f (run R: `.ci/run` on a clean clone,
+HOME empty, 2026-12-25, 658 s on this machine's 8 cores, planted faults included), with the
 core extracted from its layout and the other blocks as schematics with junction areas and
 estimated wire loads, at tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot (ff,
 1.98 V, 105 C, low resistors) with the mismatch samples each row asks for:
@@ -165,27 +165,28 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 
 | bench | rows | how | one run in CI |
 |---|---|---|---|
-| linearity | dnl, inl | DC sweep of all 1024 codes through ikatrim_converter, decoder included, register left out, in Gray order, each point started from the one before; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | 10 to 33 s |
-| model | model_agreement | command bench: benches/model_blocks.sp measures the model's parameters in place, Icarus runs model/ikatrim.sv over all codes, then the linearity deck runs at the same corner and seed (scripts/model.tcl) | 25 to 94 s |
+| linearity | dnl, inl | DC sweep of all 1024 codes through ikatrim_converter, decoder included, register left out, in Gray order, each point started from the one before; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | 12 to 42 s |
+| model | model_agreement | command bench: benches/model_blocks.sp measures the model's parameters in place, Icarus runs model/ikatrim.sv over all codes, then the linearity deck runs at the same corner and seed (scripts/model.tcl) | 25 to 61 s |
 | core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | 2 to 7 s |
 | compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | 1 to 3 s |
-| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 11 to 14 s |
-| settle | settling, settling_steps, settling_large | codes loaded through the register: 256 to 768, 768 to 256, 287 to 799, 799 to 287, then 768 to 0, 0 to 1023, 1023 to 0 and the carry both ways (512 to 511, 511 to 512); scripts/steps.tcl prints settling, the largest excursion beyond final and, for the carry, the glitch area | 48 to 58 s |
-| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 25 to 31 s |
-| startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded; later EN is low for 6 us. scripts/startup.tcl gives the worse of the two start-ups and the wake-up's excursion | 24 to 29 s |
-| power_down | off_supply_current, off_supply_current_hot, off_pin_current | code 768, EN low for 10 us: supply and pin current asleep, NA and NB, and the wake-up time (scripts/settle.tcl) | 17 to 23 s |
+| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 12 to 16 s |
+| settle | settling, settling_steps, settling_large | codes loaded through the register: 256 to 768, 768 to 256, 287 to 799, 799 to 287, then 768 to 0, 0 to 1023, 1023 to 0 and the carry both ways (512 to 511, 511 to 512); scripts/steps.tcl prints settling, the largest excursion beyond final and, for the carry, the glitch area | 38 to 47 s |
+| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 19 to 30 s |
+| startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded; later EN is low for 6 us. scripts/startup.tcl gives the worse of the two start-ups and the wake-up's excursion | 20 to 26 s |
+| power_down | off_supply_current, off_supply_current_hot, off_pin_current | code 768, EN low for 10 us: supply and pin current asleep, NA and NB, and the wake-up time (scripts/settle.tcl) | 20 to 25 s |
 | shared_vref | none, printed only | two copies on one VREF through 1 kohm, one asleep, one at 768, 50 mV of 20 MHz ripple on VDD from 2.5 us; the active pin's mean shift and ripple by scripts/ripple.tcl from two time steps, and VREF's ripple. Run by `make shared-vref` (signoff/records), not in CI | not in CI; about 27 minutes a corner, three side by side |
-| supply_rejection | ripple_shift | VDD alone rippled: small-signal response to the pin at codes 0, 512 and 1023 from 10 kHz to 100 MHz, then 50 mV of sine at 1 MHz and 20 MHz at codes 768 and 1023, each at two time steps; scripts/ripple.tcl gives the mean shift over whole periods, extrapolated to zero step, and the peak-to-peak | 132 to 138 s |
+| supply_rejection | ripple_shift | VDD alone rippled: small-signal response to the pin at codes 0, 512 and 1023 from 10 kHz to 100 MHz, then 50 mV of sine at 1 MHz and 20 MHz at codes 768 and 1023, each at two time steps; scripts/ripple.tcl gives the mean shift over whole periods, extrapolated to zero step, and the peak-to-peak | 132 to 150 s |
 | offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 1 to 3 s |
 | logic | logic_bench, logic_reset | command bench: the register's testbench and reset test around the model in Icarus (scripts/logic.tcl) | 1 s |
-| flow | flow_slack, flow_violations | command bench: the stock OpenROAD flow on register and decoder, slow and fast corners with a 5 % derate (scripts/flow.tcl) | 57 s |
+| flow | flow_slack, flow_violations | command bench: the stock OpenROAD flow on register and decoder, slow and fast corners with a 5 % derate (scripts/flow.tcl) | 54 s |
 
 The times are wall times of single runs in run R, with eight runs side by side, read from
 the first and last file times of each run folder. The sign-off of signoff/ikatrim.toml made
 24 linearity runs, 24 of model, 48 of compliance, 12 each of servo_ac, settle and startup,
 13 of top, 30 of offset, 6 each of power_down and supply_rejection, and one each of logic
-and flow. Its spec check took 613 s, and the whole CI, the core's configuration and all four
-planted faults included, 686 s. The first release's CI took 1440 s and 1735 s for fewer
+and flow. Its spec check took 568 s, and the whole CI, the core's configuration and all four
+planted faults included, 658 s. An earlier clean-clone run of commit 7fad511, which differs
+only in three test drivers and the documents, gave the same figures in 686 s. The first release's CI took 1440 s and 1735 s for fewer
 runs; single runs here are 2 to 5 times shorter than the times recorded then for the same
 benches, which we have not looked into. CI has not been run on fewer cores.
 
