@@ -1105,8 +1105,8 @@ ripple at 1 MHz and 20 MHz at codes 768 and 1023. scripts/ripple.tcl averages th
 current over whole ripple periods and subtracts its mean over the quiet start of the same
 run. Each case runs at two time steps (4 and 2 ns at 1 MHz, 0.5 and 0.25 ns at 20 MHz) and
 the script extrapolates to zero step, because the mean that a run gives is off by an amount
-first order in its step (shown below). At 0.5 ns that error alone is 0.7 to 4.2 LSB at
-20 MHz and code 1023 (``shift_1023_20mhz_step_lsb``). The project's row ripple_shift holds the
+first order in its step (shown below). Read at 0.25 ns alone, the finer step, the mean at
+20 MHz and code 1023 is off by 0.7 to 4.2 LSB (``shift_1023_20mhz_step_lsb``). The project's row ripple_shift holds the
 largest shift at 0.5 LSB with two mismatch samples at tt, ss_cold and ff_hot.
 
 What the circuit does
@@ -1127,7 +1127,7 @@ on the sources of commit f996cd9 (run F):
      - -0.10 (1023, 20 MHz)
      - 0.17 (1023, 1 MHz)
      - 0.49 (1023, 20 MHz)
-   * - first-order step error of that 20 MHz mean at 0.5 ns, LSB
+   * - error of the 20 MHz mean at code 1023 read at 0.25 ns alone, LSB
      - 1.05
      - 4.16
      - 0.72

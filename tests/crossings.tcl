@@ -4,18 +4,9 @@ set root [file dirname $here]
 set cases [file join $here cases crossings]
 source [file join $root scripts crossings.tcl]
 
-set npass 0; set nfail 0
-proc pass {name} { incr ::npass; puts "PASS $name" }
-proc miss {name why} { incr ::nfail; puts "FAIL $name: $why" }
+source [file join $here checks.tcl]
 proc check {name got want} {
     if {$got eq $want} { pass $name } else { miss $name "got '$got', expected '$want'" }
-}
-proc refused {name pattern body} {
-    if {[catch {uplevel 1 $body} msg] && [string match -nocase *$pattern* $msg]} {
-        pass $name
-    } else {
-        miss $name "expected an error with '$pattern', got '$msg'"
-    }
 }
 
 # figures of one run, both logs, junk and a garbled number left out

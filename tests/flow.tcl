@@ -4,9 +4,7 @@ set root [file dirname $here]
 set cases [file join $here cases flow]
 source [file join $root scripts flow.tcl]
 
-set npass 0; set nfail 0
-proc pass {name} { incr ::npass; puts "PASS $name" }
-proc miss {name why} { incr ::nfail; puts "FAIL $name: $why" }
+source [file join $here checks.tcl]
 proc check {name body want} {
     if {[catch {uplevel 1 $body} got]} {
         miss $name "error: $got"
@@ -14,13 +12,6 @@ proc check {name body want} {
         pass $name
     } else {
         miss $name "got '$got', expected '$want'"
-    }
-}
-proc refused {name pattern body} {
-    if {[catch {uplevel 1 $body} msg] && [string match -nocase *$pattern* $msg]} {
-        pass $name
-    } else {
-        miss $name "expected an error with '$pattern', got '$msg'"
     }
 }
 proc c {f} { file join $::cases $f }

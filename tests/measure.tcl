@@ -7,9 +7,7 @@ set cases [file join $here cases measure]
 source [file join $scripts measure.tcl]
 cd $cases   ;# the wrappers get file names relative to the cases folder
 
-set npass 0; set nfail 0
-proc pass {name} { incr ::npass; puts "PASS $name" }
-proc miss {name why} { incr ::nfail; puts "FAIL $name: $why" }
+source [file join $here checks.tcl]
 
 # Run a wrapper; returns {rc stdout stderr}.
 proc run {script args} {

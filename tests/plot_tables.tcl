@@ -6,9 +6,7 @@ set cases [file join $here cases plots]
 set scratch [file join $root build tests plot_tables]
 file mkdir $scratch
 
-set npass 0; set nfail 0
-proc pass {name} { incr ::npass; puts "PASS $name" }
-proc miss {name why} { incr ::nfail; puts "FAIL $name: $why" }
+source [file join $here checks.tcl]
 
 # exit code, stdout and stderr of one run
 proc run {args} {
@@ -41,15 +39,8 @@ proc figures {name args} {
     return $figures
 }
 
-proc near {name got want tolerance} {
-    if {[string is double -strict $got] && abs($got - $want) <= $tolerance} {
-        pass $name
-    } else {
-        miss $name "got '$got', expected $want within $tolerance"
-    }
-}
-
-# a run that must fail with a message
+# a run that must fail with a message; replaces the refused of tests/checks.tcl, which takes
+# a script body
 proc refused {name pattern args} {
     lassign [run {*}$args] rc out err
     if {$rc == 1 && $out eq "" && [string match -nocase *$pattern* $err]} {
