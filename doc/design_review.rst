@@ -356,9 +356,9 @@ notes and the datasheet, each with its run.
      - 50 mV of VDD ripple at 20 MHz moved the pin's mean by 3.0 LSB at tt and 14.5 LSB
        at ss_cold, with 290 to 400 LSB of ripple.
      - serious
-     - On the project's bench the first release moves the mean by at most 0.49 LSB
-       (ff_hot, nominal sample), so the 3.0 and 14.5 LSB did not reproduce; how they were
-       taken is not known here. 3.2 pF from gate line A to VDD cuts the 20 MHz ripple by
+     - On the project's bench, which extrapolates over two time steps, the first release
+       moves the mean by at most 0.49 LSB (ff_hot, nominal sample). The 3.0 and 14.5 LSB
+       are what a single run near 1 ns reads; how they were taken is not known here. 3.2 pF from gate line A to VDD cuts the 20 MHz ripple by
        about a sixth. A copy gate filter with caps on NA and gate line A cut it tenfold
        (d9390ca) but failed the settling rows and was taken out (a13824f). The tenfold cut
        is not reached (design notes, Supply rejection).
