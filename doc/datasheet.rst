@@ -116,7 +116,7 @@ A typical load, as the benches drive it:
 Results
 -------
 
-Every row of the specification and of the project's own, from CI's run of commit 0a9665f
+Every row of the specification and of the project's own, from CI's run of commit 9dbdb05
 (run R below), with the worst mismatch sample at the worst corner of tt, ss_cold (ss,
 1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low resistors). "Extracted"
 means the core extracted from its layout and the other blocks as schematics with junction
@@ -287,7 +287,7 @@ every block is drawn.
 Runs:
 
 - R: ``signoff run signoff/ikatrim.toml`` and ``signoff run signoff/ikatrim_core.toml`` in
-  ``.ci/run`` on a clean clone of commit 0a9665f, HOME empty, 8 cores, 658 s, 2026-12-25.
+  ``.ci/run`` on a clean clone of commit 9dbdb05, HOME empty, 8 cores, 632 s, 2026-12-25.
 - M: ``make records`` at commit d53c306 (doc/linearity_records.rst).
 - P: ``make datasheet-plots`` on the sources of commit 1b7a8cc, nominal sample (the curves
   below). The model's output conductance has been taken across the pin's range since then,

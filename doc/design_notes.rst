@@ -1144,7 +1144,7 @@ on the sources of commit f996cd9 (run F):
      - 69 / 519
      - 84 / 387
 
-The row holds the shift over two mismatch samples; in CI's run of commit 0a9665f its worst was
+The row holds the shift over two mismatch samples; in CI's run of commit 9dbdb05 its worst was
 0.33 LSB, at ff_hot sample 1.
 
 The shift of 3.0 LSB at tt and 14.5 LSB at ss_cold that was measured on the first release

@@ -75,8 +75,8 @@ small step. At VREF the clamp is off and leaks under 1 nA at 105 C.
 ## Results
 
 doc/datasheet.rst gives every row with its limit, worst figure, margin and source, and the
-main curves. In short, from CI's run of commit 0a9665f (run R: `.ci/run` on a clean clone,
-HOME empty, 2026-12-25, 658 s on this machine's 8 cores, planted faults included), with the
+main curves. In short, from CI's run of commit 9dbdb05 (run R: `.ci/run` on a clean clone,
+HOME empty, 2026-12-25, 632 s on this machine's 8 cores, planted faults included), with the
 core extracted from its layout and the other blocks as schematics with junction areas and
 estimated wire loads, at tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot (ff,
 1.98 V, 105 C, low resistors) with the mismatch samples each row asks for:
@@ -184,9 +184,10 @@ The times are wall times of single runs in run R, with eight runs side by side, 
 the first and last file times of each run folder. The sign-off of signoff/ikatrim.toml made
 24 linearity runs, 24 of model, 48 of compliance, 12 each of servo_ac, settle and startup,
 13 of top, 30 of offset, 6 each of power_down and supply_rejection, and one each of logic
-and flow. Its spec check took 568 s, and the whole CI, the core's configuration and all four
-planted faults included, 658 s. An earlier clean-clone run of commit 7fad511, which differs
-only in three test drivers and the documents, gave the same figures in 686 s. The first release's CI took 1440 s and 1735 s for fewer
+and flow. Its spec check took 564 s, and the whole CI, the core's configuration and all four
+planted faults included, 632 s. Earlier clean-clone runs of commits 7fad511 and 0a9665f,
+which differ only in test drivers, documents and signoff/pending, gave the same figures in
+686 s and 658 s. The first release's CI took 1440 s and 1735 s for fewer
 runs; single runs here are 2 to 5 times shorter than the times recorded then for the same
 benches, which we have not looked into. CI has not been run on fewer cores.
 
