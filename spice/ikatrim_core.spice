@@ -23,13 +23,16 @@ xc T VCN D VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=2
 x1 D VBN VSS ikatrim_half
 .ends ikatrim_single
 
-* 25.6 uA keep-alive sink: four half cells
+* 25.6 uA keep-alive sink. It needs to match only the other keep-alives (KA against KC sets
+* the zero-code output, the mismatch-contribution table in the design notes), not the array,
+* so it is one source at four half cells' W/L on a quarter of a unit resistor's length, with
+* 0.2 V across it as in the array
 .subckt ikatrim_keepalive T VBN VCN VSS
 xc T VCN D VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-x1 D VBN VSS ikatrim_half
-x2 D VBN VSS ikatrim_half
-x3 D VBN VSS ikatrim_half
-x4 D VBN VSS ikatrim_half
+* W/L 12.8, so VBN gives it the half cells' density; 205 um2 keeps KA - KC near 30 nA
+xm D VBN S VSS sky130_fd_pr__nfet_01v8 w=51.2 l=4 nf=4 ad=7.42 as=11.14 pd=54.1 ps=81.2
+* 7.8 kohm at the unit resistor's width; 194 um2 keeps KA - KC near 40 nA
+xr S VSS VSS sky130_fd_pr__res_high_po w=2.85 l=68
 .ends ikatrim_keepalive
 
 * bleed of about 3.6 uA, so the servo stays closed when its node carries no code. It is all
