@@ -500,6 +500,23 @@ The planted short unit resistor was expected to show in dnl_core, but LVS compar
 lengths and fails it first, with both halves of unit T0 reported. The fault entry is judged on
 LVS.
 
+Layout: compact core
+~~~~~~~~~~~~~~~~~~~~
+
+The first LVS of the compact drawing left the sources of the middle-branch and root
+cascodes open. Both are single-finger devices, and the script looked for a free place for
+each source riser between the first and the last strip, which for one finger is the drain. The
+search now ends at the last source strip.
+
+The same run found the KA source's gate open, because the VBN riser on metal 3 started at
+the lowest half-cell row and the KA gate strap lies 3.2 um below it. The riser now starts at the
+lowest VBN strap of either array.
+
+The first DRC gave tap spacing errors between the B bleed cascode and the bleed resistor ring.
+The bleed and keep-alive cascodes had been pushed right because their drains, which leave
+upwards and never enter the channels, were kept clear of the channel verticals like the
+array's. Only the array cascodes' drains are now checked.
+
 Core linearity fed through blocks that are not drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -15,49 +15,64 @@ the same commit.
 Floorplan
 ---------
 
-The unit resistors stand in one row of 30 columns at the bottom, each res_high_po_2p85
-(L 272.5 um) in its own ring. The two outer columns are dummies, shorted along their bodies
-and tied to VSS. Each thermometer unit has its two resistors at mirror positions about the
-centre, and the middle branch and the ladder root take the two centre columns. The
-keep-alive resistors fill the outer positions in the same mirrored way. Left to right:
+The core is 208.6 um wide and 214.4 um tall. The R-2R ladder stands at the left edge, 19
+res_high_po_1p41 (L 202.7 um) and a dummy at each end in one generator array, with the two
+halves of each 2R leg side by side. Its nets are strapped on metal 2 across the resistor
+bodies near either end, and the leg tops and the root rise on metal 3 over the ladder to the
+switch channel at the top.
 
-``dummy KC KB KA KC KB KA T6 T5 T4 T3 T2 T1 T0 mid root T0 T1 T2 T3 T4 T5 T6 KA KB KC KA KB KC dummy``
+The unit resistors fill the bottom to the right of the ladder. Each res_high_po (W 2.85 um,
+L 272.5 um) is drawn as three segments of L 90.84 um in series, joined at the pads, so the
+16 resistors and two dummy columns stand in one row of 50 columns, 96 um tall, inside one
+shared ring. LVS adds the lengths of resistors in series, so the three segments match the
+schematic's one device (272.52 um against 272.5 um). Each resistor takes three neighbouring
+columns, with VSS at the bottom of its outer column and its source end at the top of its inner
+one, and the two resistors of each unit sit at mirrored positions about the centre. Left to
+right, three columns each:
 
-The R-2R ladder has its own resistor column on the left, 19 res_high_po_1p41 (L 202.7 um)
-and a dummy at each end in one generator array. The two halves of each 2R leg sit side by
-side. The two bleed resistors (res_high_po_0p35, L 37.5 um) sit between two dummies at the
-right of the unit resistors.
+``dummy T6 T5 T4 T3 T2 T1 T0 mid root T0 T1 T2 T3 T4 T5 T6 dummy``
 
-The 28 half-cell nfets (W 32 L 10, two fingers) form a 4 x 7 array above the resistors,
-surrounded by one ring of 26 dummies whose gate, source and drain sit on their own
-substrate ring. Each unit's two half cells are point-symmetric about the array centre, and
-the middle branch and the root are the two centre devices, one above the other. Rows are
-numbered from the bottom and columns from the left:
+The two dummy columns are shorted along their bodies and tied to VSS. The VSS ends are joined
+by a metal 2 rail along the bottom pads, which ends on the ring, and the source ends reach the
+half cells through 16 straps on metal 2 across the top of the resistor bodies.
+
+The 16 half-cell nfets (W 32 L 10, drawn as two fingers of 16 um) form a 4 x 4 array above
+the resistors, inside one ring of 20 dummies whose gate, source and drain are tied to their
+substrate ring. Neighbouring devices share their generated rings. Each unit's two half cells
+are point-symmetric about the array centre, and the middle branch and the root take two of
+the four centre places. Rows are numbered from the bottom and columns from the left:
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - columns 0 to 6
+     - columns 0 to 3
    * - 3
-     - KC KA T4 T2 T3 KA KC
+     - T1 T3 T5 T2
    * - 2
-     - KB T6 T1 root T0 T5 KB
+     - T4 T0 root T6
    * - 1
-     - KB T5 T0 mid T1 T6 KB
+     - T6 mid T0 T4
    * - 0
-     - KC KA T3 T2 T4 KA KC
+     - T2 T5 T3 T1
 
-Above the array, one row holds the cascodes of the units, the middle branch, the root,
-the three keep-alive sinks and the two bleeds, and to its right the two bleed sources. The
-steering switches stand above the cascodes in two rows. The A row is one n-well tied to NA
-and the B row one n-well tied to NB, and the always-on termination switch is the first
-device of the B row. Each unit's switch pair sits straight above its cascode. The ladder's
-leg tops and its root rise to the switch channel in a corridor between the ladder and the
-unit resistors.
+The keep-alive sinks stand in a column right of the array. Their source nfets (W 51.2 L 4,
+four fingers) are stacked as dummy, KA, KB, KC, dummy with shared rings, and beside them
+their resistors (res_high_po, W 2.85 um, L 68 um) form one five-column generator array in
+the same order, so KA and KC sit symmetrically about KB in both. The bleed resistors
+(res_high_po_0p35, L 37.5 um, between two dummies) and the two bleed sources are above them.
 
-Wires run on metal 1 and metal 3 vertically and on metal 2 horizontally, in channels
-between the rows. NA and NB run on metal 4 along the switch rows.
+The top row holds the steering switches at the left and the cascodes to their right, with
+every cascode gate on one VCN line. The B row (NB well) comes first, with the always-on
+termination switch at its left end, then the A row (NA well). Legs of 8 um and 16 um are
+drawn as two and four fingers of 4 um, which keeps both rows 6 um tall, and LVS merges the
+fingers. The switch drains drop below the row on metal 3 and meet the cascode drains and the
+ladder legs in a channel of metal 2 straps over the array's top row of dummies. A second
+channel just below it joins the half-cell drains to the cascode sources. NA and NB run on
+metal 4 along their rows, and NB crosses above the A row to its bleed cascode.
+
+Wires run on metal 1 and metal 3 vertically and on metal 2 horizontally, mostly over the
+devices, so the layout has no routing channel of its own.
 
 Ports
 -----
@@ -75,10 +90,10 @@ Every port is labelled in the top cell with the schematic's name.
      - along the A and B switch rows
    * - DA, DB, DC
      - metal 3
-     - on the drains of the keep-alive cascodes
+     - on the drains of the keep-alive cascodes, top right
    * - VBN
      - metal 3
-     - right of the half-cell array
+     - between the half-cell array and the keep-alive column
    * - VCN
      - metal 1
      - the cascode gate line
@@ -87,17 +102,13 @@ Every port is labelled in the top cell with the schematic's name.
      - on the gate contact of each switch
    * - VSS
      - metal 3
-     - left of the unit resistors, from the resistor bottoms to the termination switch
+     - lower left corner of the unit resistor ring, on the VSS rail
 
 Results
 -------
 
 The figures below come from one whole run of ``signoff run signoff/ikatrim_core.toml -j 2``
-in the working tree at commit 36ebd52, when the bleed was 0.9 uA (resistor L 150 um, devices
-W 2). It took 34 minutes, of which the 24 linearity sweeps took 33. The bleed has been made
-larger twice since; DRC and LVS of the present layout pass (``signoff run
-signoff/ikatrim_core.toml --only drc,lvs`` at commit 144702f), and dnl_core of the whole
-sign-off run on it had not finished when this was written.
+of the working tree before commit, with the drawing described above. It ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -107,26 +118,28 @@ sign-off run on it had not finished when this was written.
    * - DRC (KLayout deck and Magic), LVS, extraction
      - pass
    * - area, ikatrim_core.area_um2
-     - 144,280 um2
+     - 44,725 um2
    * - dnl_core, 8 samples at tt, ss_cold and ff_hot
-     - 0.26 LSB at worst (tt sample 4), against 0.5 LSB
+     - 0.23 LSB at worst (ff_hot sample 4), against 0.5 LSB
    * - INL of the same sweeps (printed, not a row)
-     - 0.25 LSB at worst (ff_hot sample 8), monotonic in every run
+     - 0.24 LSB at worst (ff_hot sample 5), monotonic in every run
    * - zero-code current (the bleed on NA)
-     - 0.82 uA (ff_hot) to 0.95 uA (ss_cold)
+     - 3.39 uA (ff_hot) to 3.98 uA (ss_cold)
    * - planted fault unit_resistor_short
      - caught by LVS
+
+The whole DAC's linearity bench on the extracted core (``signoff sim signoff/ikatrim.toml
+linearity --corner tt --samples 0``) read a DNL of 0.013 LSB and an INL of 0.20 LSB,
+monotonic.
 
 The dnl_core bench (benches/core_linearity.sp) holds NA and NB at VREF through 1 ohm and
 drives the core alone: VBN and VCN come from a replica of one unit and of the cascode bias
 made of kit devices in the bench, and the switch inputs from the code, each through 1 kohm.
-A first version fed the core from ikatrim_bias and the decoder, and signoff then counted the
-row as a schematic figure, since those blocks have no layout.
+One of its 24 runs (ss_cold sample 2) found its first operating point only through ngspice's
+transient fallback, and signoff notes it. The sweep that followed is smooth (0.09 LSB).
 
-The area is well above the 0.08 to 0.1 mm2 of the plan. Most of it goes to the resistor
-columns, which are 277 um tall, and to the ring of 26 dummies around the 28 half-cell
-nfets. The layout box is about 290 um by 500 um, and the space above the ladder and to the
-right of the unit resistors is mostly empty.
+The height is set by the ladder and the switch row above it, and the width by the 50 unit
+resistor columns beside the ladder.
 
 Notes on the drawing
 --------------------
@@ -138,9 +151,14 @@ fixed-width resistors are res_high_po at that width, so a scratch operating poin
 forms gave equal resistance at tt, ss_cold and ff_hot. The schematic was therefore left as
 it is.
 
-LVS compares resistor lengths. A unit resistor drawn 10 um short fails LVS with the length
-of both halves of unit T0 reported, which is why the planted fault is judged by LVS rather
-than by dnl_core.
+LVS compares resistor lengths after adding those in series. One segment drawn 10 um short
+fails LVS with both resistors of unit T0 reported at 262.52 um, which is why the planted
+fault is judged by LVS rather than by dnl_core.
+
+In the extracted netlist each unit resistor is three resistors, and the kit's model gives
+each its own contact heads, so a unit resistor simulates with four heads more than one drawn
+whole. Every unit, the middle branch and the root carry the same, so the matching is
+unchanged.
 
 Every via stack that passes through metal 3 gets a 0.5 um square pad. The kit's minimum
 metal 3 area (met3.6) is 0.24 um2, and the bare via 2 enclosure is about half of that.
