@@ -1,7 +1,7 @@
 # ikatrim build and checks
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png plots datasheet-plots supply-rejection-plot shared-vref test top flow records zero-code signoff crossings check clean
+.PHONY: all logic layout layout-png plots datasheet-plots supply-rejection-plot shared-vref test top flow records zero-code contributions signoff crossings check clean
 
 all: logic
 
@@ -97,6 +97,16 @@ zero-code: logic layout
 	done
 	tclsh scripts/zero_code.tcl --commit $$(git rev-parse --short HEAD) doc/zero_code_records.rst \
 		$(foreach corner,$(RECORDS_CORNERS),$(corner)=build/zero_code/$(corner))
+
+# each device group's share of the mismatch at tt: 16 seeds, one group drawn at a time on the
+# schematics (about 220 model and offset runs); the table goes to build/contributions/table.rst
+CONTRIBUTION_SAMPLES := 16
+
+contributions: logic
+	signoff sim signoff/records/ikatrim_records.toml contributions --corner tt --schematic \
+		--samples $(CONTRIBUTION_SAMPLES) -j $(RECORDS_JOBS) --out build/contributions
+	tclsh scripts/contributions_table.tcl --commit $$(git rev-parse --short HEAD) build/contributions \
+		> build/contributions/table.rst
 
 # two copies on one VREF, one asleep, with ripple on VDD, at each corner, nominal sample;
 # printed only and too long for CI. Figures in build/shared_vref/CORNER/spec/table.md

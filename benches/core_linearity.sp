@@ -13,12 +13,16 @@ iref vdd vbn {iref}
 xrc vbn vcn rd 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xr1 rd vbn rs1 0 sky130_fd_pr__nfet_01v8 w=32 l=10 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 xr2 rd vbn rs2 0 sky130_fd_pr__nfet_01v8 w=32 l=10 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
-xq1 rs1 0 0 sky130_fd_pr__res_high_po w=2.85 l=272.5
-xq2 rs2 0 0 sky130_fd_pr__res_high_po w=2.85 l=272.5
+xq1a rs1 q1a 0 sky130_fd_pr__res_high_po w=2.85 l=90.84
+xq1b q1a q1b 0 sky130_fd_pr__res_high_po w=2.85 l=90.84
+xq1c q1b 0 0 sky130_fd_pr__res_high_po w=2.85 l=90.84
+xq2a rs2 q2a 0 sky130_fd_pr__res_high_po w=2.85 l=90.84
+xq2b q2a q2b 0 sky130_fd_pr__res_high_po w=2.85 l=90.84
+xq2c q2b 0 0 sky130_fd_pr__res_high_po w=2.85 l=90.84
 icn vdd vcn {iref/2}
 xdn vcn vcn rn 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrn1 rn rn2 0 sky130_fd_pr__res_high_po w=2.85 l=272.5
-xrn2 rn2 0 0 sky130_fd_pr__res_high_po w=2.85 l=272.5
+xrn1 rn rn2 0 sky130_fd_pr__res_high_po w=0.69 l=65.1
+xrn2 rn2 0 0 sky130_fd_pr__res_high_po w=0.69 l=65.1
 
 * switch drives as the decoder makes them, each through 1 kohm: branches 0 to 6 follow
 * bits 0 to 6, branch 7 + j is on while code[9:7] > j; a low drive turns its switch on

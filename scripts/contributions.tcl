@@ -26,7 +26,7 @@ namespace eval contrib {
     # group of a device: cell, instance pattern, group; first match wins. The keep-alive
     # sinks' half cells are a copy of ikatrim_half (ikatrim_half_ka) in the rewritten cells
     variable rules {
-        ikatrim_half        xr      unit_resistors
+        ikatrim_half        xr*     unit_resistors
         ikatrim_half        xm      unit_nfets
         ikatrim_unit        *       unit_nfets
         ikatrim_single      *       unit_nfets

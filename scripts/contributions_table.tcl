@@ -75,7 +75,7 @@ proc table::areas {lines} {
         if {[regexp -nocase {^\.ends} $line]} { set cell ""; continue }
         if {$cell eq "" || ![regexp -nocase {^(x\S+)\s} $line -> inst]} continue
         if {[regexp -nocase {\s(sky130_fd_pr__\S+)} $line -> model]} {
-            # the steering pair's size comes with its instance (scaled_areas)
+            # the steering pair's size comes with its instance (scaled_area)
             if {$cell eq "ikatrim_steer"} continue
             if {![regexp -nocase {\sw=\{?([0-9.e+-]+)} $line -> w] || ![regexp -nocase {\sl=\{?([0-9.e+-]+)} $line -> l]} {
                 if {[string match -nocase *sky130_fd_sc* $cell]} continue
@@ -96,11 +96,11 @@ proc table::areas {lines} {
         }
     }
     set out [dict create]
-    areas_of body ikatrim_converter 1.0 out
+    areas_of body ikatrim_converter "" out
     return $out
 }
 
-proc table::areas_of {bodyname cell factor outname} {
+proc table::areas_of {bodyname cell block outname} {
     upvar 1 $bodyname body $outname out
     if {![info exists body($cell)]} {
         if {[string match sky130_fd_sc* $cell] || [string match ikatrim_decode $cell]} return
@@ -109,18 +109,27 @@ proc table::areas_of {bodyname cell factor outname} {
     foreach item $body($cell) {
         lassign $item kind a b
         switch $kind {
-            device { dict set out $a [expr {[table::get $out $a] + $factor * $b}] }
-            instance { areas_of body $a $factor out }
-            scaled { scaled_areas body $a $factor $b out }
+            device {
+                add out $a $block $b
+                if {$a eq "mim"} { dict set out "mim $block" [expr {[get $out "mim $block"] + $b}] }
+            }
+            instance { areas_of body $a [expr {$block eq "" ? $a : $block}] out }
+            scaled { add out switches $block [scaled_area $a $b] }
         }
     }
 }
 
+# a device's area under its group and under its block, "block NAME"
+proc table::add {outname group block area} {
+    upvar 1 $outname out
+    dict set out $group [expr {[get $out $group] + $area}]
+    dict set out "block $block" [expr {[get $out "block $block"] + $area}]
+}
+
 # the steering pair is written with W; its devices are w = W, l = 0.35
-proc table::scaled_areas {bodyname cell factor w outname} {
-    upvar 1 $bodyname body $outname out
+proc table::scaled_area {cell w} {
     if {$cell ne "ikatrim_steer"} { measure::fail "$cell: only ikatrim_steer takes W" }
-    dict set out switches [expr {[table::get $out switches] + $factor * 2 * $w * 0.35}]
+    expr {2 * $w * 0.35}
 }
 
 proc table::main {argv} {
@@ -204,6 +213,19 @@ proc table::main {argv} {
     foreach name {dnl_512_lsb dnl_32_lsb dnl_64_lsb inl_512_lsb} { puts "     - [format %.4f $s(all,$name)]" }
     puts "     - [format %.3f $inl(all)]"
     foreach name {offset_31_mv zero_code_ua} { puts "     - [format %.4f $s(all,$name)]" }
+
+    puts ""
+    puts ".. list-table::"
+    puts "   :header-rows: 1"
+    puts ""
+    puts "   * - block"
+    puts "     - devices, um2"
+    puts "     - of which MIM, um2"
+    foreach block {ikatrim_core ikatrim_servo ikatrim_mirror ikatrim_bias ikatrim_clamp ikatrim_power} {
+        puts "   * - $block"
+        puts "     - [format %.0f [get $area "block $block"]]"
+        puts "     - [format %.0f [get $area "mim $block"]]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -5,8 +5,11 @@
 .subckt ikatrim_half D VBN VSS
 * W/L 3.2 gives 0.14 V overdrive at 6.4 uA; 320 um2 for threshold matching
 xm D VBN S VSS sky130_fd_pr__nfet_01v8 w=32 l=10 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
-* 777 um2 of res_high_po sets the carry sigma
-xr S VSS VSS sky130_fd_pr__res_high_po w=2.85 l=272.5
+* 777 um2 of res_high_po sets the carry sigma. Three segments in series, as drawn, so that the
+* simulation carries the segments' contact heads as the layout does
+xr1 S S1 VSS sky130_fd_pr__res_high_po w=2.85 l=90.84
+xr2 S1 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=90.84
+xr3 S2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=90.84
 .ends ikatrim_half
 
 * 12.8 uA unit: two half cells under one cascode

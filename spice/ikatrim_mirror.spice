@@ -1,21 +1,25 @@
 * ikatrim_mirror: servo masters, the pin copy, their cascodes and the Miller capacitors
 
 .subckt ikatrim_mirror GA GB VCP DA DB DC NA NB MA MB IOUT VDD
-* master A, copy and master B share one geometry. 790 um2 holds the copy to master sigma
-* near 0.3 mV, and W/L 316 puts vdsat near 0.13 V at 129 uA and 105 C, well below the
-* 0.34 V that the copy gets at 1.62 V
-xma DA GA VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=505 ps=568
-xmc DC GA VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=505 ps=568
-xmb DB GB VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=1.58 nf=16 ad=72.5 as=81.6 pd=505 ps=568
+* Master A, copy and master B share one geometry. The copy's threshold against master A's
+* holds most of the INL and nearly all of the zero-code spread (design notes, Area), so they
+* have 1580 um2 each. W/L 632 keeps them near weak inversion, where a threshold difference is
+* mostly a ratio error and bends the transfer little, and leaves vdsat well below the 0.34 V
+* that the copy gets at 1.62 V
+xma DA GA VDD VDD sky130_fd_pr__pfet_01v8 w=1000 l=1.58 nf=32 ad=145 as=154 pd=1009 ps=1072
+xmc DC GA VDD VDD sky130_fd_pr__pfet_01v8 w=1000 l=1.58 nf=32 ad=145 as=154 pd=1009 ps=1072
+xmb DB GB VDD VDD sky130_fd_pr__pfet_01v8 w=1000 l=1.58 nf=32 ad=145 as=154 pd=1009 ps=1072
 
 * copy cascode on VCP. L = 3.25 and W/L 197 give the copy stack its gain with 0.27 V
 * across the cascode at 1.0 V on the pin
 xcc IOUT VCP DC VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=3.25 nf=32 ad=92.8 as=98.6 pd=649 ps=690
 
-* Master cascodes at the copy's W/L but short. Their drains are the servo nodes, which the
-* loop holds, so they need no output resistance. At code 0 loop A's cascode carries only the
-* bleed, and the copy's size would put the drain pole near 3 MHz, inside the Miller loop
-xca NA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+* Master cascodes at the copy cascode's W/L but shorter. Their drains are the servo nodes,
+* which the loop holds, so they need no output resistance, and at the copy's length the drain
+* pole at the bleed current falls inside the Miller loop. Master A's is L 1, so that its drain
+* stays within 10 mV of the copy's over the codes: at L 0.5 the 60 mV between them bent the
+* transfer by 0.2 LSB. Master B's drain never reaches the pin, so it stays at L 0.5
+xca NA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=204 ps=245
 xcb NB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * Miller capacitors, 23 pF from each servo node (MA, MB) to its gate line. With the

@@ -4,9 +4,10 @@
 * the gate line is its Miller capacitor, so the gate line is driven as a current here.
 * The servo node goes on the non-inverting input, because the master inverts.
 .subckt ikatrim_servo INP INN OUT VBA VBS VBC VDD VSS
-* input pair, weak inversion at 3.2 uA a side for gm/I; 1000 um2 each for the offset budget
-xm1 FA INP S VSS sky130_fd_pr__nfet_01v8 w=200 l=5 nf=10 ad=29 as=34.8 pd=203 ps=244
-xm2 FB INN S VSS sky130_fd_pr__nfet_01v8 w=200 l=5 nf=10 ad=29 as=34.8 pd=203 ps=244
+* input pair, weak inversion at 3.2 uA a side for gm/I. It holds half of the NA - NB offset
+* variance (design notes, Area), so 1210 um2 each
+xm1 FA INP S VSS sky130_fd_pr__nfet_01v8 w=220 l=5.5 nf=10 ad=31.9 as=38.3 pd=223 ps=268
+xm2 FB INN S VSS sky130_fd_pr__nfet_01v8 w=220 l=5.5 nf=10 ad=31.9 as=38.3 pd=223 ps=268
 
 * tail, four amplifier unit devices, 6.4 uA
 xt1 S VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,12 +15,11 @@ xt2 S VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 xt3 S VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt4 S VBA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* fold sources, 6.4 uA each. 0.3 V on the resistors makes them mostly resistor-matched;
-* 2400 um2 of gate for the threshold spread that is left, which with 600 um2 was still the
-* largest share of the offset (design notes). L 20 is the kit's longest lvt bin. The wider
-* drains and overlap at the fold node cost 2.7 degrees at ff_hot, nominal sample
-xs1 FA VBS SA VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
-xs2 FB VBS SB VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
+* fold sources, 6.4 uA each. 0.3 V on the resistors makes them mostly resistor-matched, and
+* they hold a seventh of the offset variance, so their gate area went to the pair. W/L 6 as
+* before, 1200 um2; the bias replica has the same length
+xs1 FA VBS SA VDD sky130_fd_pr__pfet_01v8_lvt w=85 l=14.1 nf=4 ad=12.3 as=18.5 pd=86 ps=129
+xs2 FB VBS SB VDD sky130_fd_pr__pfet_01v8_lvt w=85 l=14.1 nf=4 ad=12.3 as=18.5 pd=86 ps=129
 xr1 VDD SA VSS sky130_fd_pr__res_high_po w=2.85 l=410
 xr2 VDD SB VSS sky130_fd_pr__res_high_po w=2.85 l=410
 
