@@ -72,27 +72,27 @@ xu6 T13 VBN VCN VSS ikatrim_unit
 xmid T6 VBN VCN VSS ikatrim_single
 xroot L5 VBN VCN VSS ikatrim_single
 
-* R-2R ladder, R = 46.9 kohm, 2R as two R in series
-* 1.41 um width for about 290 um2 a resistor, for the ladder carry sigma
-xs5 L5 L4 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xs4 L4 L3 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xs3 L3 L2 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xs2 L2 L1 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xs1 L1 L0 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl5a T5 M5 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl5b M5 L5 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl4a T4 M4 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl4b M4 L4 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl3a T3 M3 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl3b M3 L3 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl2a T2 M2 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl2b M2 L2 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl1a T1 M1 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl1b M1 L1 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl0a T0 M0 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xl0b M0 L0 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xt0a TT MT VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
-xt0b MT L0 VSS sky130_fd_pr__res_high_po w=1.41 l=202.7
+* R-2R ladder, R = 46.9 kohm, 2R as two R in series. At 1.41 um width its share of the 31 to
+* 32 carry was only 0.03 LSB sigma (design notes, Area), so 0.69 um, 68 um2 a resistor
+xs5 L5 L4 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xs4 L4 L3 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xs3 L3 L2 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xs2 L2 L1 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xs1 L1 L0 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl5a T5 M5 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl5b M5 L5 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl4a T4 M4 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl4b M4 L4 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl3a T3 M3 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl3b M3 L3 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl2a T2 M2 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl2b M2 L2 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl1a T1 M1 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl1b M1 L1 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl0a T0 M0 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xl0b M0 L0 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xt0a TT MT VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
+xt0b MT L0 VSS sky130_fd_pr__res_high_po w=0.69 l=98.6
 
 * switches, scaled with leg current so every leg top sits the same drop below its node
 xw0 T0 NA NB SW_A_N0 SW_B_N0 ikatrim_steer W=0.5
