@@ -132,19 +132,19 @@ proc free_x {x0 x1} {
     return ""
 }
 
-# R-2R ladder at the left: one 21-column array, dummies at both ends
-set ladder_x 20.3
-set ladder_y 104.2
-set ladder_pad 102.3475
-set ladder_ring_y 103.995
-place [device sky130_fd_pr__res_high_po_1p41 w 1.41 l 202.7 nx 21 guard 1] res_ladder $ladder_x $ladder_y
+# R-2R ladder at the upper left, under the switch row: one 21-column array, dummies at both ends
+set ladder_x 12.74
+set ladder_y 156.25
+set ladder_pad 50.2975
+set ladder_ring_y 51.945
+place [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 98.6 nx 21 guard 1] res_ladder $ladder_x $ladder_y
 
 # unit resistors: each drawn as three 90.84 um segments in series, 48 segments and two dummies
 # in one ring. Each resistor takes three neighbouring columns, mirrored about the centre.
 set unit_l 90.84
 set unit_pad [expr {$unit_l / 2 + 1.0}]
 set unit_dx 3.33
-set unit_ring [expr {$ladder_x + 20.84}]
+set unit_ring [expr {$ladder_x + 13.28}]
 set unit_x0 [expr {$unit_ring + 1.99}]
 set unit_y 48.3
 set unit_order {u6 u5 u4 u3 u2 u1 u0 mid root u0 u1 u2 u3 u4 u5 u6}
@@ -186,7 +186,7 @@ via $unit_ring $unit_bottom 1 3
 set half [device sky130_fd_pr__nfet_01v8 w 16 l 10 nf 2 guard 1]
 set pitch_x 21.72
 set pitch_y 17.57
-set array_x 52.0
+set array_x 36.88
 set array_y 105.62
 set owners {
     {u2 u5 u3 u1}
@@ -228,7 +228,7 @@ for {set row -1} {$row <= 4} {incr row} {
 }
 
 # VBN: bottom gate contacts joined along each row, rows joined right of the array
-set vbn_x 171.7
+set vbn_x 156.58
 for {set row 0} {$row <= 3} {incr row} {
     set y [expr {$array_y + ($row + 1) * $pitch_y - 8.275}]
     set x0 [expr {$array_x + $pitch_x}]
@@ -249,7 +249,7 @@ foreach owner $unit_order {
 }
 
 # keep-alive sources right of the array: dummy KA KB KC dummy in one column, rings shared
-set ka_x 181.09
+set ka_x 165.97
 set ka_y0 104.02
 set ka_pitch 14.37
 set ka_source [device sky130_fd_pr__nfet_01v8 w 12.8 l 4 nf 4 guard 1]
@@ -285,7 +285,7 @@ for {set i 0} {$i < 5} {incr i} {
 }
 
 # keep-alive resistors: one five-column array, dummies at both ends, bottoms on VSS
-set kares_x 199.36
+set kares_x 184.24
 set kares_y 133.48
 set kares_pad 35.0
 place [device sky130_fd_pr__res_high_po_2p85 w 2.85 l 68 nx 5 guard 1] res_keepalive $kares_x $kares_y
@@ -304,7 +304,7 @@ for {set k 0} {$k < 3} {incr k} {
 }
 
 # bleed resistors above them, dummies at both ends
-set bleed_x 206.1
+set bleed_x 190.98
 set bleed_y 192.2
 set bleed_pad 19.7475
 place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 37.5 nx 4 guard 1] res_bleed $bleed_x $bleed_y
@@ -334,7 +334,7 @@ proc mos {name x w nf l gate_y} {
 # bleed sources, gates on VBN
 set bleed_gate 186.0
 set bleed_track {ba 198.0 bb 198.6}
-foreach owner {ba bb} x {178.02 189.9} {
+foreach owner {ba bb} x {162.9 174.78} {
     lassign [mos src_$owner $x 8 1 10 $bleed_gate] drains sources ymid
     set dx [lindex $drains 0]
     set sx [lindex $sources 0]
@@ -344,7 +344,7 @@ foreach owner {ba bb} x {178.02 189.9} {
     set bleed_source($owner) [list $sx m3 $ymid]
     lappend taken $dx $sx
 }
-rect m1 [expr {$vbn_x - 0.13}] [expr {$bleed_gate - 0.115}] 195.3 [expr {$bleed_gate + 0.115}]
+rect m1 [expr {$vbn_x - 0.13}] [expr {$bleed_gate - 0.115}] 180.18 [expr {$bleed_gate + 0.115}]
 via $vbn_x $bleed_gate 1 3
 vwire m3 $vbn_x [tcl::mathfunc::min {*}$vbn_rows] $bleed_gate
 foreach j {1 2} owner {ba bb} y {199.2 199.8} {
@@ -474,7 +474,7 @@ proc cascode_row {owners x routed_drains} {
 }
 set first_cascode [expr {$well_end + 1.0 + 1.215}]
 cascode_row {root 10 1 mid 10 1 u0 10 2 u1 10 2 u2 10 2 u3 10 2 u4 10 2 u5 10 2 u6 10 2} $first_cascode 1
-set right_end [cascode_row {ka 10 4 kb 10 4 kc 10 4 ba 8 1 bb 8 1} 175.54 0]
+set right_end [cascode_row {ka 10 4 kb 10 4 kc 10 4 ba 8 1 bb 8 1} 160.42 0]
 rect m1 [expr {$first_cascode - 1.2}] [expr {$gate_y - 0.115}] $right_end [expr {$gate_y + 0.115}]
 
 # keep-alive drains to their cascodes, bleed sources to theirs
@@ -503,11 +503,11 @@ set bottom_nets {M5 L4 T4 M3 L2 T2 M1 L0 T0 TT}
 set ladder_top [expr {$ladder_y + $ladder_pad}]
 set ladder_bottom [expr {$ladder_y - $ladder_pad}]
 for {set j 0} {$j < 21} {incr j} {
-    set x [expr {$ladder_x + ($j - 10) * 1.89}]
+    set x [expr {$ladder_x + ($j - 10) * 1.17}]
     lassign [lrange $ladder [expr {2 * $j}] [expr {2 * $j + 1}]] top bottom
     if {$top eq ""} {
-        set ring_x [expr {$ladder_x + ($j < 10 ? -1 : 1) * 20.17}]
-        rect m1 [expr {$x - 0.6}] $ladder_bottom [expr {$x + 0.6}] $ladder_top
+        set ring_x [expr {$ladder_x + ($j < 10 ? -1 : 1) * 12.61}]
+        rect m1 [expr {$x - 0.4}] $ladder_bottom [expr {$x + 0.4}] $ladder_top
         hwire m1 $ladder_bottom $x $ring_x
         mcon $ring_x $ladder_bottom
         continue
@@ -525,11 +525,11 @@ foreach net $switch_nets {
 set corridor {}
 set x 1.5
 foreach net {L5 T5 T3 T1 T4 T2 T0 TT} {
-    set x [free_x $x 40]
+    set x [free_x $x 24]
     lappend taken $x
     dict set corridor $net $x
 }
-foreach nets [list $top_nets $bottom_nets] y0 {191.0 4.0} step {-0.6 0.6} {
+foreach nets [list $top_nets $bottom_nets] y0 {191.0 108.1} step {-0.6 0.6} {
     set y $y0
     foreach net $nets {
         set pins $ladder_pin($net)
