@@ -15,20 +15,21 @@ the same commit.
 Floorplan
 ---------
 
-The core is 208.6 um wide and 214.4 um tall. The R-2R ladder stands at the left edge, 19
-res_high_po_1p41 (L 202.7 um) and a dummy at each end in one generator array, with the two
-halves of each 2R leg side by side. Its nets are strapped on metal 2 across the resistor
-bodies near either end, and the leg tops and the root rise on metal 3 over the ladder to the
-switch channel at the top.
+The core is 193.5 um wide and 214.4 um tall. The R-2R ladder stands at the upper left,
+just under the switch row, as 19 res_high_po_0p69 (L 98.6 um) and a dummy at each end in one
+generator array, with the two halves of each 2R leg side by side. The dummies are shorted
+along their bodies and tied to the ladder's ring. The ladder's nets are strapped on metal 2
+across the resistor bodies near either end, and the leg tops and the root rise on metal 3 over
+the ladder to the switch channel at the top. The corner below the ladder is left empty.
 
-The unit resistors fill the bottom to the right of the ladder. Each res_high_po (W 2.85 um,
-L 272.5 um) is drawn as three segments of L 90.84 um in series, joined at the pads, so the
-16 resistors and two dummy columns stand in one row of 50 columns, 96 um tall, inside one
-shared ring. LVS adds the lengths of resistors in series, so the three segments match the
-schematic's one device (272.52 um against 272.5 um). Each resistor takes three neighbouring
-columns, with VSS at the bottom of its outer column and its source end at the top of its inner
-one, and the two resistors of each unit sit at mirrored positions about the centre. Left to
-right, three columns each:
+The unit resistors fill the bottom, from the ladder's column to the right edge. Each
+res_high_po (W 2.85 um, L 272.5 um) is drawn as three segments of L 90.84 um in series, joined
+at the pads, so the 16 resistors and two dummy columns stand in one row of 50 columns, 96 um
+tall, inside one shared ring. LVS adds the lengths of resistors in series, so the three
+segments match the schematic's one device (272.52 um against 272.5 um). Each resistor takes
+three neighbouring columns, with VSS at the bottom of its outer column and its source end at
+the top of its inner one, and the two resistors of each unit sit at mirrored positions about
+the centre. Left to right, three columns each:
 
 ``dummy T6 T5 T4 T3 T2 T1 T0 mid root T0 T1 T2 T3 T4 T5 T6 dummy``
 
@@ -107,8 +108,8 @@ Every port is labelled in the top cell with the schematic's name.
 Results
 -------
 
-The figures below come from one whole run of ``signoff run signoff/ikatrim_core.toml -j 2``
-of the working tree before commit, with the drawing described above. It ended SIGNOFF PASS.
+The figures below come from the signoff run of commit eff6695 (``signoff run
+signoff/ikatrim_core.toml -j 3``), with the drawing described above. It ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -118,34 +119,34 @@ of the working tree before commit, with the drawing described above. It ended SI
    * - DRC (KLayout deck and Magic), LVS, extraction
      - pass
    * - area, ikatrim_core.area_um2
-     - 44,725 um2
+     - 41,477 um2
    * - dnl_core, 8 samples at tt, ss_cold and ff_hot
-     - 0.23 LSB at worst (ff_hot sample 4), against 0.5 LSB
+     - 0.23 LSB at worst (ff_hot sample 6), against 0.5 LSB
    * - INL of the same sweeps (printed, not a row)
-     - 0.24 LSB at worst (ff_hot sample 5), monotonic in every run
+     - 0.26 LSB at worst (ss_cold sample 7), monotonic in every run
    * - zero-code current (the bleed on NA)
-     - 3.39 uA (ff_hot) to 3.98 uA (ss_cold)
+     - 3.43 uA (ff_hot) to 4.01 uA (ss_cold)
    * - planted fault unit_resistor_short
      - caught by LVS
 
-The whole DAC's linearity bench on the extracted core (``signoff sim signoff/ikatrim.toml
-linearity --corner tt --samples 0``) read a DNL of 0.013 LSB and an INL of 0.20 LSB,
-monotonic.
+The whole DAC's linearity bench on the extracted core of the same commit (``signoff sim
+signoff/ikatrim.toml linearity --corner tt --samples 0``) read a DNL of 0.013 LSB and an INL
+of 0.088 LSB, monotonic.
 
 The dnl_core bench (benches/core_linearity.sp) holds NA and NB at VREF through 1 ohm and
 drives the core alone: VBN and VCN come from a replica of one unit and of the cascode bias
 made of kit devices in the bench, and the switch inputs from the code, each through 1 kohm.
-One of its 24 runs (ss_cold sample 2) found its first operating point only through ngspice's
-transient fallback, and signoff notes it. The sweep that followed is smooth (0.09 LSB).
 
-The height is set by the ladder and the switch row above it, and the width by the 50 unit
-resistor columns beside the ladder.
+The height is set by the unit resistors, the half-cell array and the switch row stacked
+above them. The width is set by the ladder's column and the 50 unit resistor columns beside
+it. The half-cell array with the keep-alive column and resistors fills the same width above
+the unit resistors.
 
 Notes on the drawing
 --------------------
 
 Magic extracts the resistors under the kit's fixed-width names (res_high_po_2p85,
-res_high_po_1p41 and res_high_po_0p35), while the schematic uses res_high_po with the
+res_high_po_0p69 and res_high_po_0p35), while the schematic uses res_high_po with the
 width. netgen treats them as the same device, and in the kit's combined models the
 fixed-width resistors are res_high_po at that width, so a scratch operating point of both
 forms gave equal resistance at tt, ss_cold and ff_hot. The schematic was therefore left as
