@@ -104,9 +104,12 @@ worst of both loops and the three codes):
      - 69 / 73
 
 The master cascodes no longer share the copy cascode's geometry. They keep its W/L, so their
-gate drive is close, and the copy's drain still tracks the master's within the difference of
-the two thresholds. That difference acts on the copy's output conductance as a gain error, not
-as a bend.
+gate drive is close, and the copy's drain tracks the master's within the difference of the
+two thresholds. We first took that difference for a gain error alone. The mismatch
+contribution runs (section Area) showed that it also bends the transfer: at L 0.5 master A's
+drain sat 60 mV below the copy's at tt, by an amount that moves with the code, and the
+undrawn circuit read 0.20 LSB of INL. Master A's cascode is now W 200 L 1, which keeps the
+two drains within 10 mV and the node view above 63 degrees; master B's stays at L 0.5.
 
 NA - NB offset
 --------------
@@ -1301,3 +1304,504 @@ LSB at 0.5, 0.25 and 0.125 ns, so the error was not yet first order at 0.5 ns, a
 LSB from either pair. The bench now runs at 0.25 and 0.125 ns. Its two copies make it about
 25 minutes a corner with three side by side, and since it gates nothing it left CI for
 ``make shared-vref``.
+
+Area
+----
+
+One copy of ikatrim had about 0.10 mm2 of devices, and dozens of copies share a die. The
+100-seed records of the model left little INL margin (0.998 LSB at worst), so before cutting
+anything we measured which devices the matching rests on, and then moved area to them.
+
+Mismatch contributions
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make contributions`` runs scripts/contributions.tcl at tt for 16 seeds on the schematics.
+For each seed it runs the model's block benches (scripts/model.tcl ``--no-sweep``) and the
+offset bench once with no device drawn, once with every device drawn, and once for each
+device group alone. A group is drawn alone by giving every other kit transistor and resistor
+``mult = 1e20``. The kit's models use mult only in their mismatch terms,
+AGAUSS(0,1,1)/sqrt(w*l*mult), and draw the same random numbers whatever mult is, so the
+group keeps exactly the draw it has in the full run and every other device draws nothing.
+The groups' moves then add: the root sum of their squares comes within 17 % of the full
+draw in every column of both tables below. scripts/contributions_table.tcl makes the table. For each figure
+it gives the sigma over the seeds of the move from the undrawn run, and that sigma's share of
+the groups' sum of squares. The endpoint INL is a largest magnitude and does not add, so for
+it the table gives the mean with the group alone drawn.
+
+Before the diet (the circuits of commit 2017b27):
+
+.. table made by scripts/contributions_table.tcl from 16 seeds at tt, commit 2017b27
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices, um2
+     - DNL 511 to 512, LSB sigma (share)
+     - DNL 31 to 32, LSB sigma (share)
+     - DNL 63 to 64, LSB sigma (share)
+     - INL at 512, LSB sigma (share)
+     - endpoint INL, LSB mean
+     - NA - NB at 31, mV sigma (share)
+     - zero code, uA sigma (share)
+   * - unit resistors
+     - 12426
+     - 0.0795 (73 %)
+     - 0.0004 (0 %)
+     - 0.0282 (24 %)
+     - 0.0809 (11 %)
+     - 0.250
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - unit nfets and cascodes
+     - 5280
+     - 0.0434 (22 %)
+     - 0.0004 (0 %)
+     - 0.0451 (63 %)
+     - 0.0710 (9 %)
+     - 0.242
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - ladder
+     - 5430
+     - 0.0011 (0 %)
+     - 0.0321 (73 %)
+     - 0.0011 (0 %)
+     - 0.0006 (0 %)
+     - 0.213
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - switches
+     - 67
+     - 0.0047 (0 %)
+     - 0.0047 (2 %)
+     - 0.0047 (1 %)
+     - 0.0023 (0 %)
+     - 0.202
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - servo input pairs
+     - 4000
+     - 0.0145 (2 %)
+     - 0.0137 (13 %)
+     - 0.0145 (7 %)
+     - 0.0073 (0 %)
+     - 0.211
+     - 0.2413 (54 %)
+     - 0.0000 (0 %)
+   * - fold sources and resistors
+     - 14274
+     - 0.0075 (1 %)
+     - 0.0071 (4 %)
+     - 0.0075 (2 %)
+     - 0.0038 (0 %)
+     - 0.205
+     - 0.1249 (14 %)
+     - 0.0000 (0 %)
+   * - servo load, cascodes, tails
+     - 1567
+     - 0.0112 (1 %)
+     - 0.0105 (8 %)
+     - 0.0112 (4 %)
+     - 0.0056 (0 %)
+     - 0.207
+     - 0.1854 (32 %)
+     - 0.0000 (0 %)
+   * - masters and copy
+     - 2370
+     - 0.0001 (0 %)
+     - 0.0010 (0 %)
+     - 0.0009 (0 %)
+     - 0.2145 (80 %)
+     - 0.246
+     - 0.0002 (0 %)
+     - 0.1432 (98 %)
+   * - mirror cascodes, zero resistors
+     - 2186
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0024 (0 %)
+     - 0.201
+     - 0.0000 (0 %)
+     - 0.0012 (0 %)
+   * - keep-alive sinks
+     - 13280
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0006 (0 %)
+     - 0.201
+     - 0.0000 (0 %)
+     - 0.0156 (1 %)
+   * - bleeds
+     - 202
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0001 (0 %)
+     - 0.201
+     - 0.0000 (0 %)
+     - 0.0112 (1 %)
+   * - bias
+     - 13972
+     - 0.0013 (0 %)
+     - 0.0002 (0 %)
+     - 0.0014 (0 %)
+     - 0.0016 (0 %)
+     - 0.201
+     - 0.0037 (0 %)
+     - 0.0026 (0 %)
+   * - clamps, power-down switches
+     - 561
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.201
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - groups, root sum of squares
+     - 75615, and 25536 of MIM
+     - 0.0928
+     - 0.0375
+     - 0.0570
+     - 0.2402
+     - 0.201 (none drawn)
+     - 0.3290
+     - 0.1445
+   * - every device drawn
+     - 
+     - 0.0808
+     - 0.0452
+     - 0.0565
+     - 0.2213
+     - 0.313
+     - 0.3427
+     - 0.1463
+
+What it told us:
+
+- INL. Masters and copy hold 80 % of the INL at mid-scale. A threshold difference between
+  the copy and master A is a ratio error of gm/I times that difference, and gm/I falls as
+  the master's current rises from the keep-alive's 26 uA to 128 uA, so the ratio error bends
+  the transfer. The unit cells take most of the rest.
+- The undrawn circuit already has 0.20 LSB of INL, a bow. Master A's cascode (W 100 L 0.5)
+  and the copy's (W 640 L 3.25) have the same W/L but not the same threshold, and master A's
+  drain sat 60 mV below the copy's at code 512, by an amount that moves with the code.
+- DNL. The unit resistors and nfets hold the 511 to 512 carry; the ladder holds the 31 to
+  32 carry, at 0.032 LSB.
+- NA - NB. The servo pairs hold 54 % of the offset with 4,000 um2, the load 32 % with
+  1,567 um2, and the fold sources only 14 % with 14,274 um2.
+- Zero code. Masters and copy hold 98 %; the keep-alive sinks hold 1 % with 13,280 um2.
+- The bias moves nothing measurable with its 13,972 um2.
+
+Device diet
+~~~~~~~~~~~
+
+What changed, with the table's reason:
+
+- Keep-alive sinks: one source (W 51.2 L 4) and one resistor (2.85 x 68) under the cascode
+  instead of four half cells, 440 um2 each instead of 4,430. They need to match only each
+  other.
+- Ladder: res_high_po at 0.69 um width instead of 1.41 (L 98.6), 68 um2 a resistor.
+- Unit cells: unchanged. Each unit resistor is now written as the three segments in series
+  that the compact core draws (section Layout: compact core), and the bias replica likewise,
+  so that simulation carries the segments' contact heads on both sides.
+- Masters and copy: W 1000 L 1.58 instead of W 500, twice the area at twice the W/L, so
+  closer to weak inversion, where gm/I moves less with the current.
+- Master A's cascode: W 200 L 1 instead of W 100 L 0.5. Its drain now sits within 10 mV of
+  the copy's at every corner (1.371 against 1.381 V at tt, code 512), and the top bench's
+  transfer error at tt fell from 0.27 % to 0.05 %. Master B's cascode stays at L 0.5.
+- Servo: input pair W 220 L 5.5 (1,210 um2) instead of W 200 L 5, fold sources W 85 L 14.1
+  (1,200 um2, W/L 6 as before) instead of W 120 L 20.
+- Bias: every resistor that only sets a current or a ratio is 0.69 or 1.41 um wide (the
+  VCP divider stays at 1.41 for its ratio), the half cells that feed PB and the VCP diode are
+  W 16 L 5, and the fold-source replica is a half replica at 3.2 uA. The replica of the unit
+  that sets VBN is unchanged. Every bias line sits within 11 mV of its old value at all three
+  corners (scratch operating point at code 512), except master A's drain, which moved on
+  purpose.
+
+After the diet (the circuits of commit 3077f78):
+
+.. table made by scripts/contributions_table.tcl from 16 seeds at tt, commit 3077f78
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices, um2
+     - DNL 511 to 512, LSB sigma (share)
+     - DNL 31 to 32, LSB sigma (share)
+     - DNL 63 to 64, LSB sigma (share)
+     - INL at 512, LSB sigma (share)
+     - endpoint INL, LSB mean
+     - NA - NB at 31, mV sigma (share)
+     - zero code, uA sigma (share)
+   * - unit resistors
+     - 12427
+     - 0.0766 (43 %)
+     - 0.0005 (0 %)
+     - 0.0541 (49 %)
+     - 0.0627 (15 %)
+     - 0.167
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - unit nfets and cascodes
+     - 5280
+     - 0.0861 (55 %)
+     - 0.0007 (0 %)
+     - 0.0528 (46 %)
+     - 0.0817 (25 %)
+     - 0.164
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - ladder
+     - 1293
+     - 0.0021 (0 %)
+     - 0.0614 (94 %)
+     - 0.0021 (0 %)
+     - 0.0010 (0 %)
+     - 0.120
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - switches
+     - 67
+     - 0.0070 (0 %)
+     - 0.0060 (1 %)
+     - 0.0070 (1 %)
+     - 0.0035 (0 %)
+     - 0.090
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - servo input pairs
+     - 4840
+     - 0.0098 (1 %)
+     - 0.0092 (2 %)
+     - 0.0098 (2 %)
+     - 0.0049 (0 %)
+     - 0.098
+     - 0.1625 (40 %)
+     - 0.0000 (0 %)
+   * - fold sources and resistors
+     - 9468
+     - 0.0056 (0 %)
+     - 0.0053 (1 %)
+     - 0.0056 (1 %)
+     - 0.0028 (0 %)
+     - 0.092
+     - 0.0927 (13 %)
+     - 0.0000 (0 %)
+   * - servo load, cascodes, tails
+     - 1567
+     - 0.0107 (1 %)
+     - 0.0101 (3 %)
+     - 0.0107 (2 %)
+     - 0.0053 (0 %)
+     - 0.097
+     - 0.1776 (47 %)
+     - 0.0000 (0 %)
+   * - masters and copy
+     - 4740
+     - 0.0000 (0 %)
+     - 0.0005 (0 %)
+     - 0.0005 (0 %)
+     - 0.1263 (60 %)
+     - 0.124
+     - 0.0002 (0 %)
+     - 0.1183 (83 %)
+   * - mirror cascodes, zero resistors
+     - 2336
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0007 (0 %)
+     - 0.089
+     - 0.0000 (0 %)
+     - 0.0004 (0 %)
+   * - keep-alive sinks
+     - 1316
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0020 (0 %)
+     - 0.089
+     - 0.0001 (0 %)
+     - 0.0519 (16 %)
+   * - bleeds
+     - 202
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.089
+     - 0.0000 (0 %)
+     - 0.0148 (1 %)
+   * - bias
+     - 4354
+     - 0.0015 (0 %)
+     - 0.0002 (0 %)
+     - 0.0015 (0 %)
+     - 0.0011 (0 %)
+     - 0.089
+     - 0.0036 (0 %)
+     - 0.0028 (0 %)
+   * - clamps, power-down switches
+     - 561
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+     - 0.089
+     - 0.0000 (0 %)
+     - 0.0000 (0 %)
+   * - groups, root sum of squares
+     - 48451, and 25536 of MIM
+     - 0.1166
+     - 0.0634
+     - 0.0775
+     - 0.1632
+     - 0.089 (none drawn)
+     - 0.2580
+     - 0.1301
+   * - every device drawn
+     - 
+     - 0.1172
+     - 0.0606
+     - 0.0863
+     - 0.1693
+     - 0.269
+     - 0.2910
+     - 0.1390
+
+The two tables draw 16 seeds each, but the netlists now hold other devices in another number,
+so the same seed draws other numbers. A group that did not change shows what that alone
+does: the unit nfets read 0.043 LSB on the 511 to 512 carry before and 0.086 LSB after.
+Sixteen seeds leave a sigma uncertain by about 18 %, and a pair of tables more than that. So
+we read each cut's cost from the groups that changed, next to what Pelgrom's law predicts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut or move
+     - figure it moves
+     - before
+     - after
+   * - keep-alive sinks, 13,280 to 1,316 um2
+     - zero code, their sigma
+     - 0.016 uA
+     - 0.052 uA (16 % of the zero-code variance; three times the sigma, as the area predicts)
+   * - ladder, 5,430 to 1,293 um2
+     - 31 to 32 carry, its sigma
+     - 0.032 LSB
+     - 0.061 LSB (twice, as the area predicts)
+   * - masters and copy, 2,370 to 4,740 um2, W/L 316 to 632
+     - INL at 512, their sigma / zero code, their sigma
+     - 0.215 LSB / 0.143 uA
+     - 0.126 LSB / 0.118 uA
+   * - master A's cascode, L 0.5 to L 1
+     - endpoint INL, nothing drawn
+     - 0.201 LSB
+     - 0.089 LSB
+   * - servo pairs up and fold sources down, 19,841 to 15,875 um2
+     - NA - NB, root sum of the groups / every device drawn
+     - 0.329 / 0.343 mV
+     - 0.258 / 0.291 mV
+   * - bias, 13,972 to 4,354 um2
+     - NA - NB / zero code, its sigma
+     - 0.004 mV / 0.003 uA
+     - 0.004 mV / 0.003 uA
+
+Device area by block, from the same two runs (w times l of every kit device, through the
+converter's hierarchy; the servo and the clamp count twice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - before, um2
+     - after, um2
+     - target, um2
+   * - ikatrim_core
+     - 36,685
+     - 20,585
+     - 25,000
+   * - ikatrim_servo, both
+     - 19,841
+     - 15,875
+     - 16,000
+   * - ikatrim_mirror
+     - 30,092, of which 25,536 MIM
+     - 32,612, of which 25,536 MIM
+     - 30,000
+   * - ikatrim_bias
+     - 13,972
+     - 4,354
+     - 5,000
+   * - the four
+     - 100,590
+     - 73,426
+     - 76,000
+   * - ikatrim_clamp, both, and ikatrim_power
+     - 561
+     - 561
+     -
+
+The mirror is the one block above its target: its devices went from 4,556 to 7,076 um2,
+because the table puts most of the INL and the zero-code spread on the masters and copy. The
+four blocks together are 2,600 um2 under the target, which the ladder and the keep-alives
+paid for.
+
+The loop pays for the larger masters and master A's longer cascode. Scratch servo_ac and
+startup runs, nominal sample, in steps from commit e4068b4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - pm_min_deg at ff_hot / tt / ss_cold
+     - start-up at ss_cold, us
+   * - before the diet
+     - 67.2 / 69.8 / --
+     - 13.9
+   * - masters and copy W 707 L 2.235 (twice the area, same W/L)
+     - 64.9 / 66.3 / --
+     - --
+   * - masters and copy W 1000 L 1.58
+     - 65.7 / 65.8 / --
+     - 14.5
+   * - and master A's cascode W 200 L 1 (both cascodes in that run)
+     - 65.6 / 64.0 / 63.9
+     - 14.4
+   * - both cascodes W 300 L 1.5
+     - 63.4 / 62.2 / 62.4
+     - --
+   * - both cascodes at the copy's W 640 L 3.25
+     - 46.6 / 50.2 / 52.3
+     - --
+   * - master A's cascode only, with the servo and bias cuts
+     - 65.3 / 63.4 / 63.6
+     - 17.0, then 13.7 with the half replica (below)
+
+The node view at code 0 is the one that falls, as in the first release (Master cascode drain
+pole in the local loop). W 200 L 1 was the longest cascode we tried that kept 3 degrees over
+the specification's 60 at nominal; the worst over the row's samples is in the README.
+
+Failures met
+~~~~~~~~~~~~
+
+**Quarter fold-source replica slowed the wake-up.** The first bias diet fed VBS from a
+quarter replica at 1.6 uA. VBS drives about 40 pF of fold-source gate oxide, and after EN
+rose the startup bench at ss_cold took 17.0 us to settle, against 14.4 us before. A half
+replica at 3.2 uA gives 13.7 us.
+
+**Segmented unit resistors against a single schematic device.** The compact core draws each
+unit resistor as three segments, and LVS adds their lengths, so it passed against the
+schematic's one device. But each segment carries its own contact heads, so the extracted
+units were about 0.9 % stronger in resistance than the bias replica, and the whole DAC read
+-0.98 % of gain error at tt. The schematic's unit resistor and the replica are now three
+segments too, and the top bench's transfer error at tt reads 0.05 %.
+
+**The cascode difference read as a gain error.** Two loop views said that the threshold
+difference between master A's cascode and the copy's was a gain error only. The undrawn
+circuit's 0.20 LSB of INL shows that it bends the transfer too; that section now says so.

@@ -75,7 +75,7 @@ proc contrib::split_cells {text} {
     set joined {}
     foreach line $lines {
         if {[string match "+*" $line] && [llength $joined]} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
+            lset joined end "[lindex $joined end] [string trimleft [string range $line 1 end]]"
         } else {
             lappend joined $line
         }
@@ -94,7 +94,8 @@ proc contrib::split_cells {text} {
         if {[regexp -nocase {^\.ends} $line]} { set cell "" }
         lappend out $line
     }
-    if {$split && ![llength $half]} { measure::fail "the keep-alive sinks use ikatrim_half, which the cells lack" }
+    if {!$split} { return $out }
+    if {![llength $half]} { measure::fail "the keep-alive sinks use ikatrim_half, which the cells lack" }
     foreach line $half {
         lappend out [regsub -nocase {ikatrim_half\M} $line ikatrim_half_ka]
     }

@@ -1,7 +1,7 @@
 # The mismatch-contribution table, as reStructuredText, from runs of the bench
 # contributions (scripts/contributions.tcl) at one corner
 #
-#   tclsh scripts/contributions_table.tcl [--commit HASH] FOLDER
+#   tclsh scripts/contributions_table.tcl [--commit HASH] [--top SPICE] FOLDER
 #
 # FOLDER is a signoff sim output folder; every run folder under
 # FOLDER/spec/contributions must hold a command.log with every figure of every group.
@@ -9,8 +9,8 @@
 # move from the run `none`, and that sigma's share of the sum of the groups' squares
 # (the moves add, so the squares add up to about the run `all`). The endpoint INL is a
 # largest magnitude and does not add: for it the table gives the mean with the group
-# alone drawn. Each group's device area is counted from the run's own cells and
-# spice/ikatrim_dac.spice, through the converter's hierarchy.
+# alone drawn. Each group's device area is counted from the run's own cells and the
+# converter's netlist (--top, spice/ikatrim_dac.spice unless given), through its hierarchy.
 source [file join [file dirname [file normalize [info script]]] contributions.tcl]
 
 namespace eval table {
@@ -136,11 +136,19 @@ proc table::main {argv} {
     variable signed
     variable names
     set commit ""
-    if {[lindex $argv 0] eq "--commit"} {
-        set commit [lindex $argv 1]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set top $root/spice/ikatrim_dac.spice
+    while {[string match --* [lindex $argv 0]]} {
+        switch -- [lindex $argv 0] {
+            --commit { set commit [lindex $argv 1] }
+            --top { set top [lindex $argv 1] }
+            default { measure::fail "unknown option [lindex $argv 0]" }
+        }
         set argv [lrange $argv 2 end]
     }
-    if {[llength $argv] != 1} { measure::fail "usage: tclsh scripts/contributions_table.tcl \[--commit HASH\] FOLDER" }
+    if {[llength $argv] != 1} {
+        measure::fail "usage: tclsh scripts/contributions_table.tcl \[--commit HASH\] \[--top SPICE\] FOLDER"
+    }
     set folder [lindex $argv 0]
     set dirs [lsort -dictionary [glob -nocomplain -type d -directory $folder -join spec contributions *]]
     if {![llength $dirs]} { measure::fail "$folder: no runs of contributions" }
@@ -173,8 +181,7 @@ proc table::main {argv} {
     }
 
     set cells [contrib::split_cells [model::slurp [file join [lindex $dirs 0] cells.spice]]]
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set area [areas [concat $cells [contrib::split_cells [model::slurp $root/spice/ikatrim_dac.spice]]]]
+    set area [areas [concat $cells [contrib::split_cells [model::slurp $top]]]]
 
     puts ".. table made by scripts/contributions_table.tcl from $n seeds at tt[expr {$commit ne {} ? ", commit $commit" : {}}]"
     puts ""

@@ -3,7 +3,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set passed 0
 set failed 0
 
-foreach driver {decode logic measure crossings flow model records zero_code plot_tables} {
+foreach driver {decode logic measure crossings flow model records zero_code contributions plot_tables} {
     set status [catch {exec tclsh [file join $root tests $driver.tcl] 2>@1} output]
     puts $output
     if {![regexp -line {^\w+: (\d+) passed, (\d+) failed$} $output -> good bad]} {

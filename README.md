@@ -147,13 +147,14 @@ On a fresh machine, from the repository's root:
 | `make shared-vref` | two copies on one VREF, one asleep, with 20 MHz ripple on VDD, at tt, ss_cold and ff_hot; prints the active pin's mean shift and ripple and VREF's ripple (about 27 minutes a corner) |
 | `make zero-code` | the converter's current at code 0 over 100 seeds at each corner, into doc/zero_code_records.rst |
 | `make supply-rejection-plot` | the response from VDD to the pin at tt, doc/plots/supply_rejection_tt.png (needs gnuplot) |
+| `make contributions` | each device group's share of the mismatch at tt: the model and the offset bench over 16 seeds with one group drawn at a time, on the schematics, into build/contributions/table.rst (about 220 runs; design notes, Area) |
 | `make records` | the model's DNL and INL over 100 seeds at each corner, from block benches in place, into doc/linearity_records.rst (about 300 runs) |
 | `make check` | what CI runs: installs what is missing, builds everything, runs `tclsh tests/run.tcl` and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `tclsh tests/run.tcl` alone runs the project's own tests (the decoder's and the register's
 benches on RTL, gates and SPICE, the logic bench's parser, the measurement scripts, the
 crossings table, the flow's report reader, the model's parameter extraction, the records
-page and the plot tables) and ends with a line `N passed, N failed`. One
+page, the mismatch-contribution table and the plot tables) and ends with a line `N passed, N failed`. One
 bench at one corner runs with `signoff sim signoff/ikatrim.toml BENCH --corner ss_cold
 --samples 0`.
 
