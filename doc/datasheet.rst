@@ -301,9 +301,9 @@ Runs:
 - PSR: ``make supply-rejection-plot`` at commit 1fc18c8; its gnuplot step was run again by
   hand on the same data, since gnuplot had to be installed first.
 
-Over 100 seeds at each corner (run M, the model) no sample misses DNL or INL, but the worst
-INL comes close: 0.998 LSB at ss_cold, 0.919 LSB at tt and 0.842 LSB at ff_hot, against 1 LSB.
-The worst DNL is 0.353 LSB. INL is the figure with the least margin on a large population.
+Over 100 seeds at each corner (run M, the model) no sample misses DNL or INL. The worst INL
+is 0.508 LSB at tt, 0.545 LSB at ss_cold and 0.497 LSB at ff_hot, against 1 LSB; the first
+release read 0.919, 0.998 and 0.842 LSB on the same bench. The worst DNL is 0.318 LSB.
 
 Other figures
 -------------
@@ -324,10 +324,10 @@ Other figures
      - 0.144 mm2 (144,280 um2)
      - R, ikatrim_core
    * - output noise density at code 512, tt
-     - 28.3 pA/sqrt(Hz) at 1 kHz, 11.6 at 10 kHz, 8.5 at 100 kHz, 10.7 at 1 MHz
-     - P, benches/noise.sp, first release's circuit
+     - 24.6 pA/sqrt(Hz) at 1 kHz, 10.7 at 10 kHz, 8.1 at 100 kHz, 11.6 at 1 MHz
+     - P, benches/noise.sp
    * - output noise density at code 1023, tt
-     - 41.2 pA/sqrt(Hz) at 1 kHz, 17.1 at 10 kHz, 12.9 at 100 kHz, 16.6 at 1 MHz
+     - 36.2 pA/sqrt(Hz) at 1 kHz, 16.0 at 10 kHz, 12.5 at 100 kHz, 18.5 at 1 MHz
      - P, benches/noise.sp
 
 Large steps and the carry
@@ -346,25 +346,25 @@ the integral of the distance from final up to the settling time.
      - ss_cold
      - ff_hot
    * - 768 to 0, settling / excursion
-     - 1.30 us / 37 LSB
-     - 1.38 us / 42 LSB
-     - 1.36 us / 33 LSB
+     - 1.37 us / 37 LSB
+     - 1.38 us / 40 LSB
+     - 1.51 us / 33 LSB
    * - 0 to 1023
-     - 1.56 us / 60 LSB
-     - 1.63 us / 55 LSB
-     - 1.58 us / 57 LSB
+     - 1.65 us / 65 LSB
+     - 1.66 us / 60 LSB
+     - 1.72 us / 60 LSB
    * - 1023 to 0 (and reset)
-     - 1.41 us / 37 LSB
-     - 1.46 us / 40 LSB
-     - 1.49 us / 37 LSB
+     - 1.49 us / 38 LSB
+     - 1.47 us / 41 LSB
+     - 1.65 us / 32 LSB
    * - 512 to 511, excursion / area / settling
-     - 36 LSB / 0.68 LSB x us / 0.060 us
-     - 34 LSB / 0.56 LSB x us / 0.046 us
-     - 33 LSB / 0.76 LSB x us / 0.071 us
+     - 30 LSB / 0.70 LSB x us / 0.074 us
+     - 27 LSB / 0.57 LSB x us / 0.052 us
+     - 28 LSB / 0.77 LSB x us / 0.083 us
    * - 511 to 512
-     - 41 LSB / 0.78 LSB x us / 0.062 us
-     - 39 LSB / 0.66 LSB x us / 0.074 us
-     - 39 LSB / 0.88 LSB x us / 0.064 us
+     - 35 LSB / 0.83 LSB x us / 0.081 us
+     - 33 LSB / 0.69 LSB x us / 0.052 us
+     - 33 LSB / 0.93 LSB x us / 0.100 us
 
 Over four mismatch samples the worst of the three large steps is 1.63 us (ss_cold sample 4,
 run R), against the 2 us of the project's row settling_large. The reset was not simulated on its
@@ -383,8 +383,8 @@ Power-down
 
 EN low takes the supply current to leakage and the pin current to zero while the register
 keeps its code. The reference may keep driving IREF, which is then sunk to VSS inside the IP.
-After EN rises the pin first carries nothing for about 2.5 us, while IREF recharges the
-array's bias, then overshoots its final current for a few microseconds before it settles.
+After EN rises the pin first carries nothing for 1.7 to 2.7 us (ff_hot to ss_cold, run F),
+while IREF recharges the array's bias, then overshoots its final current for a few microseconds before it settles.
 A system that needs a clean pin current should wait out the wake-up time below.
 
 .. list-table::
@@ -395,21 +395,21 @@ A system that needs a clean pin current should wait out the wake-up time below.
      - ss_cold
      - ff_hot
    * - supply current with EN low
-     - 0.035 uA
      - 0.027 uA
-     - 0.229 uA
+     - 0.022 uA
+     - 0.215 uA
    * - pin current with EN low
-     - 0.95 pA
-     - 0.76 pA
-     - 7.8 pA
+     - 1.0 pA
+     - 0.73 pA
+     - 29 pA
    * - EN high until the pin stays within 0.5 LSB, code 768
-     - 10.2 us
-     - 13.9 us
-     - 8.5 us
+     - 9.0 us
+     - 11.8 us
+     - 7.9 us
    * - largest pin current above final after EN rises, code 768
-     - 138 LSB
-     - 452 LSB
-     - 318 LSB
+     - 324 LSB
+     - 569 LSB
+     - 742 LSB
 
 These come from run F (power_down and startup benches), nominal sample, with the core
 extracted. The wake-up time is the startup bench's.
@@ -430,21 +430,21 @@ Run F, nominal sample, with the core extracted.
      - ss_cold
      - ff_hot
    * - mean shift, worst of codes 768 and 1023 at 1 MHz and 20 MHz
-     - 0.10 LSB
-     - 0.17 LSB
-     - 0.49 LSB
+     - 0.04 LSB
+     - 0.07 LSB
+     - 0.01 LSB
    * - peak-to-peak at 1 MHz, codes 768 / 1023
-     - 81 / 86 LSB
-     - 73 / 78 LSB
-     - 73 / 80 LSB
+     - 86 / 89 LSB
+     - 76 / 77 LSB
+     - 79 / 85 LSB
    * - peak-to-peak at 20 MHz, codes 768 / 1023
-     - 378 / 464 LSB
-     - 416 / 510 LSB
-     - 306 / 382 LSB
+     - 342 / 423 LSB
+     - 398 / 491 LSB
+     - 272 / 340 LSB
    * - VDD to pin current at code 1023, 1 MHz / 20 MHz
-     - 91 / 473 uA/V
-     - 69 / 519 uA/V
-     - 84 / 387 uA/V
+     - 94 / 433 uA/V
+     - 76 / 509 uA/V
+     - 89 / 344 uA/V
 
 The project's row ripple_shift holds the mean shift at 0.5 LSB over two mismatch samples at
 each corner; its worst is 0.33 LSB at ff_hot sample 1 (run R). The ripple itself is not held: above the loop's
@@ -479,21 +479,21 @@ zero current at code 0 should set EN low instead.
      - ss_cold
      - ff_hot
    * - mean
-     - 3.663 uA
-     - 3.947 uA
-     - 3.359 uA
+     - 3.719 uA
+     - 3.992 uA
+     - 3.423 uA
    * - sigma
-     - 0.148 uA
-     - 0.173 uA
-     - 0.125 uA
+     - 0.101 uA
+     - 0.117 uA
+     - 0.088 uA
    * - lowest to highest
-     - 3.371 to 4.026 uA
-     - 3.603 to 4.368 uA
-     - 3.113 to 3.668 uA
+     - 3.444 to 3.928 uA
+     - 3.674 to 4.250 uA
+     - 3.186 to 3.598 uA
    * - nominal sample (run F, top)
-     - 3.655 uA
-     - 3.937 uA
-     - 3.352 uA
+     - 3.726 uA
+     - 4.000 uA
+     - 3.429 uA
 
 
 Curves

@@ -183,6 +183,10 @@ draws rather than less. W 120 L 20 keeps the fold sources' W/L near the first on
 less drain to the fold node than W 160 L 15 (servo_ac nominal: 67.2 degrees at worst at
 ff_hot, 69.4 at ss_cold; settle 1.27 us and 1.29 us).
 
+The area work of the second release measured each group's share of this offset with one
+group drawn at a time, found the fold sources at 14 % and the pair at 54 %, and moved area
+from the first to the second (section Area).
+
 Code register
 -------------
 
@@ -1504,7 +1508,11 @@ What changed, with the table's reason:
 - Keep-alive sinks: one source (W 51.2 L 4) and one resistor (2.85 x 68) under the cascode
   instead of four half cells, 440 um2 each instead of 4,430. They need to match only each
   other.
-- Ladder: res_high_po at 0.69 um width instead of 1.41 (L 98.6), 68 um2 a resistor.
+- Ladder: res_high_po at 0.69 um width instead of 1.41 (L 98.6), 68 um2 a resistor. The
+  architecture's budget for a ladder carry is 0.075 LSB sigma, from resistors of about
+  100 um2 and at least 0.7 um wide; 0.69 um is the kit's generator width next to it, and
+  the 31 to 32 carry reads 0.061 LSB with every device drawn (table below), which sixteen
+  seeds know only to about 18 %.
 - Unit cells: unchanged. Each unit resistor is now written as the three segments in series
   that the compact core draws (section Layout: compact core), and the bias replica likewise,
   so that simulation carries the segments' contact heads on both sides.
@@ -1782,6 +1790,14 @@ startup runs, nominal sample, in steps from commit e4068b4:
    * - master A's cascode only, with the servo and bias cuts
      - 65.3 / 63.4 / 63.6
      - 17.0, then 13.7 with the half replica (below)
+   * - as committed, with the narrow bias resistors and ladder (run F of the datasheet)
+     - 65.5 / 63.5 / 63.7
+     - 11.8
+
+The wake-up excursion after EN rises (design review U2), a figure and not a row, grew too:
+324, 569 and 742 LSB at tt, ss_cold and ff_hot (run F of the datasheet) against 138, 452 and
+318 LSB before. At ss_cold it went from 452 to 514 LSB with the larger masters alone (twice the gate
+capacitance on each gate line); the rest was not traced step by step.
 
 The node view at code 0 is the one that falls, as in the first release (Master cascode drain
 pole in the local loop). W 200 L 1 was the longest cascode we tried that kept 3 degrees over

@@ -81,7 +81,10 @@ column says so.
      - The NA to NB offset is worth 0.18 LSB at code 31, the ladder resistors were too
        small for their carry budget, and the switch drop mismatch was missing.
      - minor
-     - Ladder resistors of 1.41 um by 203 um (290 um2), leg-5 switch 5.6 um2.
+     - Ladder resistors of 1.41 um by 203 um (290 um2), leg-5 switch 5.6 um2. The second
+       release's area work took them to 0.69 um by 98.6 um (68 um2): the ladder carry then
+       reads 0.061 LSB sigma over 16 seeds at tt, against the 0.075 LSB of the architecture's
+       budget (design notes, Area).
      - linearity with 8 samples at every corner
    * - R10
      - The device areas alone add up to 0.043 mm2.
@@ -339,8 +342,11 @@ notes and the datasheet, each with its run.
    * - U5
      - The planned outline needs 65 % device fill; the first release's core had 25 %.
      - serious
-     - Not built yet: the area work and the macro.
-     - signoff/pending, area_diet and macro
+     - Area work built: the mismatch-contribution table moved area to where matching needs
+       it, the four blocks hold 73,400 um2 of devices against the first release's 100,600,
+       and the core is redrawn compactly without a ring around every unit resistor (design
+       notes, Area; doc/layout.rst). The macro is not built yet.
+     - the core's area from its sign-off run (ikatrim_core.area_um2); signoff/pending, macro
    * - U6
      - Floating NA and NB couple up above VDD on power-down entry.
      - minor

@@ -25,8 +25,9 @@ the ladder to the switch channel at the top. The corner below the ladder is left
 The unit resistors fill the bottom, from the ladder's column to the right edge. Each
 res_high_po (W 2.85 um, L 272.5 um) is drawn as three segments of L 90.84 um in series, joined
 at the pads, so the 16 resistors and two dummy columns stand in one row of 50 columns, 96 um
-tall, inside one shared ring. LVS adds the lengths of resistors in series, so the three
-segments match the schematic's one device (272.52 um against 272.5 um). Each resistor takes
+tall, inside one shared ring. The schematic writes each unit resistor, and each resistor of
+the bias replica, as the same three segments, so that simulation carries the contact heads
+of every segment as the drawing does (design notes, Area). Each resistor takes
 three neighbouring columns, with VSS at the bottom of its outer column and its source end at
 the top of its inner one, and the two resistors of each unit sit at mirrored positions about
 the centre. Left to right, three columns each:

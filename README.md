@@ -47,10 +47,10 @@ small step. At VREF the clamp is off and leaks under 1 nA at 105 C.
 
 | block | file | contents |
 |---|---|---|
-| ikatrim_core | spice/ikatrim_core.spice | 6.4 uA half cells (nfet_01v8 W 32 L 10 over 31.25 kohm of res_high_po), seven 12.8 uA units, the middle branch, the ladder root and R-2R ladder (R = 46.9 kohm), the always-on termination switch, 14 steering pairs, keep-alive sinks and a 3.6 uA bleed on each node; drawn by layout/ikatrim_core.tcl (doc/layout.rst) |
-| ikatrim_servo | spice/ikatrim_servo.spice | first stage of the servo op-amp: nfet pair (W 200 L 5) with a folded cascode output, lvt fold sources on resistors and a degenerated nfet mirror, plus or minus 6.4 uA into the gate line |
-| ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 500 L 1.58), the copy's lvt cascode (W 640 L 3.25), short master cascodes (W 100 L 0.5), the 23 pF Miller capacitors with 0.7 kohm, and 8 pF on gate line B |
-| ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of unit resistors under a diode, VCP from an lvt replica of the copy cascode whose source a divider holds near 0.35 V below VDD, VBA for the servo tails, and VBS, VBC for the fold sources and cascodes |
+| ikatrim_core | spice/ikatrim_core.spice | 6.4 uA half cells (nfet_01v8 W 32 L 10 over 31.25 kohm of res_high_po in three segments), seven 12.8 uA units, the middle branch, the ladder root and R-2R ladder (R = 46.9 kohm, 0.69 um wide), the always-on termination switch, 14 steering pairs, three 25.6 uA keep-alive sinks of one source and one resistor each, and a 3.6 uA bleed on each node; drawn by layout/ikatrim_core.tcl (doc/layout.rst) |
+| ikatrim_servo | spice/ikatrim_servo.spice | first stage of the servo op-amp: nfet pair (W 220 L 5.5) with a folded cascode output, lvt fold sources on resistors and a degenerated nfet mirror, plus or minus 6.4 uA into the gate line |
+| ikatrim_mirror | spice/ikatrim_mirror.spice | masters A and B and the copy (pfet_01v8 W 1000 L 1.58), the copy's lvt cascode (W 640 L 3.25), shorter master cascodes (W 200 L 1 for A, W 100 L 0.5 for B), the 23 pF Miller capacitors with 0.7 kohm, and 8 pF on gate line B |
+| ikatrim_bias | spice/ikatrim_bias.spice | unit replica on IREF for VBN, VCN from 0.4 V of res_high_po under a diode, VCP from an lvt replica of the copy cascode whose source a divider holds near 0.35 V below VDD, VBA for the servo tails, and VBS, VBC for the fold sources and cascodes |
 | ikatrim_clamp | spice/ikatrim_clamp.spice | one on NA and one on NB: an nfet pair (VREF side four times wider) whose lvt mirror drives a diode and a 20-times nfet clamp from the node to VSS, above a 12.8 uA threshold sink; 12 uA from VDD each |
 | ikatrim_ctrl | rtl/ikatrim_ctrl.sv | 10-bit code register with LOAD, CLK and an asynchronous active-low reset to code 0, synthesised to ten dfrtp flip-flops and ten hold muxes by scripts/synth_logic.tcl and written out as SPICE (build/logic/ikatrim_ctrl.spice) |
 | ikatrim_decode | rtl/ikatrim_decode.sv | code to 14 complementary switch drives, synthesised to 34 sky130_fd_sc_hd cells by the same script (build/logic/ikatrim_decode.spice) |
