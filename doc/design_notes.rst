@@ -1327,9 +1327,9 @@ device group alone. A group is drawn alone by giving every other kit transistor 
 AGAUSS(0,1,1)/sqrt(w*l*mult), and draw the same random numbers whatever mult is, so the
 group keeps exactly the draw it has in the full run and every other device draws nothing.
 The groups' moves then add: the root sum of their squares comes within 17 % of the full
-draw in every column of both tables below. scripts/contributions_table.tcl makes the table. For each figure
-it gives the sigma over the seeds of the move from the undrawn run, and that sigma's share of
-the groups' sum of squares. The endpoint INL is a largest magnitude and does not add, so for
+draw in every column of both tables below. scripts/contributions_table.tcl makes the table.
+For each figure it gives the sigma over the seeds of the move from the undrawn run, and that
+sigma's share of the groups' sum of squares. The endpoint INL is a largest magnitude and does not add, so for
 it the table gives the mean with the group alone drawn.
 
 Before the diet (the circuits of commit 2017b27):
@@ -1796,8 +1796,14 @@ startup runs, nominal sample, in steps from commit e4068b4:
 
 The wake-up excursion after EN rises (design review U2), a figure and not a row, grew too:
 324, 569 and 742 LSB at tt, ss_cold and ff_hot (run F of the datasheet) against 138, 452 and
-318 LSB before. At ss_cold it went from 452 to 514 LSB with the larger masters alone (twice the gate
-capacitance on each gate line); the rest was not traced step by step.
+318 LSB before. At ss_cold it went from 452 to 514 LSB with the larger masters alone (twice
+the gate capacitance on each gate line); the rest was not traced step by step.
+
+Over 100 seeds at each corner (``make records`` at commit b15ca55, doc/linearity_records.rst)
+the model's worst INL is now 0.508, 0.545 and 0.497 LSB at tt, ss_cold and ff_hot, against
+0.919, 0.998 and 0.842 LSB for the first release, and its worst DNL 0.318 LSB against 0.353.
+The zero-code sigma over the same seeds (``make zero-code``) fell from 0.148, 0.173 and
+0.125 uA to 0.101, 0.117 and 0.088 uA.
 
 The node view at code 0 is the one that falls, as in the first release (Master cascode drain
 pole in the local loop). W 200 L 1 was the longest cascode we tried that kept 3 degrees over
@@ -1814,7 +1820,7 @@ replica at 3.2 uA gives 13.7 us.
 **Segmented unit resistors against a single schematic device.** The compact core draws each
 unit resistor as three segments, and LVS adds their lengths, so it passed against the
 schematic's one device. But each segment carries its own contact heads, so the extracted
-units were about 0.9 % stronger in resistance than the bias replica, and the whole DAC read
+unit resistors were about 0.9 % higher than the bias replica's, and the whole DAC read
 -0.98 % of gain error at tt. The schematic's unit resistor and the replica are now three
 segments too, and the top bench's transfer error at tt reads 0.05 %.
 
