@@ -453,9 +453,9 @@ its own filter. A tenfold cut of the 20 MHz ripple was an aim of this release an
 reached (design notes, Supply rejection).
 
 With two copies on one VREF fed through 1 kohm, one asleep and one at code 768, and 50 mV of
-20 MHz ripple on VDD, the active copy's mean moves by -0.19, -0.05 and 0.25 LSB and its pin
-ripples by 379, 409 and 307 LSB peak to peak at tt, ss_cold and ff_hot; VREF itself ripples
-by 18.9 to 25.3 mV, which the active copy's own gates put there (run V). A sleeping copy
+20 MHz ripple on VDD, the active copy's mean moves by -0.27, 0.17 and -0.39 LSB and its pin
+ripples by 346, 396 and 274 LSB peak to peak at tt, ss_cold and ff_hot; VREF itself ripples
+by 19.9 to 26.8 mV, which the active copy's own gates put there (run V). A sleeping copy
 holds its Miller capacitors at VDD and adds nothing that these figures can tell.
 
 .. image:: plots/supply_rejection_tt.png

@@ -1511,8 +1511,8 @@ What changed, with the table's reason:
 - Ladder: res_high_po at 0.69 um width instead of 1.41 (L 98.6), 68 um2 a resistor. The
   architecture's budget for a ladder carry is 0.075 LSB sigma, from resistors of about
   100 um2 and at least 0.7 um wide; 0.69 um is the kit's generator width next to it, and
-  the 31 to 32 carry reads 0.061 LSB with every device drawn (table below), which sixteen
-  seeds know only to about 18 %.
+  the 31 to 32 carry reads 0.063 LSB with every device drawn (table below), which forty
+  seeds know to about 11 %.
 - Unit cells: unchanged. Each unit resistor is now written as the three segments in series
   that the compact core draws (section Layout: compact core), and the bias replica likewise,
   so that simulation carries the segments' contact heads on both sides.
@@ -1530,9 +1530,11 @@ What changed, with the table's reason:
   corners (scratch operating point at code 512), except master A's drain, which moved on
   purpose.
 
-After the diet (the circuits of commit 3077f78):
+After the diet (the circuits of commit 3077f78, 40 seeds: ``signoff sim
+signoff/records/ikatrim_records.toml contributions --corner tt --schematic --samples 40``, as
+``make contributions`` runs it with 16):
 
-.. table made by scripts/contributions_table.tcl from 16 seeds at tt, commit 3077f78
+.. table made by scripts/contributions_table.tcl from 40 seeds at tt, commit 3077f78
 
 .. list-table::
    :header-rows: 1
@@ -1548,82 +1550,82 @@ After the diet (the circuits of commit 3077f78):
      - zero code, uA sigma (share)
    * - unit resistors
      - 12427
-     - 0.0766 (43 %)
-     - 0.0005 (0 %)
-     - 0.0541 (49 %)
-     - 0.0627 (15 %)
-     - 0.167
+     - 0.0749 (43 %)
+     - 0.0006 (0 %)
+     - 0.0606 (57 %)
+     - 0.0629 (17 %)
+     - 0.163
      - 0.0000 (0 %)
      - 0.0000 (0 %)
    * - unit nfets and cascodes
      - 5280
-     - 0.0861 (55 %)
-     - 0.0007 (0 %)
-     - 0.0528 (46 %)
-     - 0.0817 (25 %)
-     - 0.164
+     - 0.0837 (54 %)
+     - 0.0006 (0 %)
+     - 0.0501 (39 %)
+     - 0.0857 (32 %)
+     - 0.165
      - 0.0000 (0 %)
      - 0.0000 (0 %)
    * - ladder
      - 1293
-     - 0.0021 (0 %)
-     - 0.0614 (94 %)
-     - 0.0021 (0 %)
+     - 0.0020 (0 %)
+     - 0.0649 (94 %)
+     - 0.0020 (0 %)
      - 0.0010 (0 %)
-     - 0.120
+     - 0.121
      - 0.0000 (0 %)
      - 0.0000 (0 %)
    * - switches
      - 67
-     - 0.0070 (0 %)
-     - 0.0060 (1 %)
-     - 0.0070 (1 %)
-     - 0.0035 (0 %)
-     - 0.090
+     - 0.0066 (0 %)
+     - 0.0058 (1 %)
+     - 0.0066 (1 %)
+     - 0.0033 (0 %)
+     - 0.091
      - 0.0000 (0 %)
      - 0.0000 (0 %)
    * - servo input pairs
      - 4840
-     - 0.0098 (1 %)
-     - 0.0092 (2 %)
-     - 0.0098 (2 %)
-     - 0.0049 (0 %)
-     - 0.098
-     - 0.1625 (40 %)
+     - 0.0101 (1 %)
+     - 0.0095 (2 %)
+     - 0.0101 (2 %)
+     - 0.0050 (0 %)
+     - 0.100
+     - 0.1674 (42 %)
      - 0.0000 (0 %)
    * - fold sources and resistors
      - 9468
-     - 0.0056 (0 %)
-     - 0.0053 (1 %)
-     - 0.0056 (1 %)
+     - 0.0055 (0 %)
+     - 0.0052 (1 %)
+     - 0.0055 (0 %)
      - 0.0028 (0 %)
      - 0.092
-     - 0.0927 (13 %)
+     - 0.0917 (12 %)
      - 0.0000 (0 %)
    * - servo load, cascodes, tails
      - 1567
-     - 0.0107 (1 %)
-     - 0.0101 (3 %)
-     - 0.0107 (2 %)
+     - 0.0106 (1 %)
+     - 0.0100 (2 %)
+     - 0.0106 (2 %)
      - 0.0053 (0 %)
      - 0.097
-     - 0.1776 (47 %)
+     - 0.1758 (46 %)
      - 0.0000 (0 %)
    * - masters and copy
      - 4740
      - 0.0000 (0 %)
-     - 0.0005 (0 %)
-     - 0.0005 (0 %)
-     - 0.1263 (60 %)
-     - 0.124
+     - 0.0004 (0 %)
+     - 0.0004 (0 %)
+     - 0.1084 (51 %)
+     - 0.116
      - 0.0002 (0 %)
-     - 0.1183 (83 %)
+     - 0.1014 (75 %)
    * - mirror cascodes, zero resistors
      - 2336
      - 0.0000 (0 %)
      - 0.0000 (0 %)
      - 0.0000 (0 %)
-     - 0.0007 (0 %)
+     - 0.0009 (0 %)
      - 0.089
      - 0.0000 (0 %)
      - 0.0004 (0 %)
@@ -1632,10 +1634,10 @@ After the diet (the circuits of commit 3077f78):
      - 0.0000 (0 %)
      - 0.0000 (0 %)
      - 0.0000 (0 %)
-     - 0.0020 (0 %)
+     - 0.0021 (0 %)
      - 0.089
-     - 0.0001 (0 %)
-     - 0.0519 (16 %)
+     - 0.0000 (0 %)
+     - 0.0561 (23 %)
    * - bleeds
      - 202
      - 0.0000 (0 %)
@@ -1644,16 +1646,16 @@ After the diet (the circuits of commit 3077f78):
      - 0.0000 (0 %)
      - 0.089
      - 0.0000 (0 %)
-     - 0.0148 (1 %)
+     - 0.0146 (2 %)
    * - bias
      - 4354
-     - 0.0015 (0 %)
+     - 0.0014 (0 %)
      - 0.0002 (0 %)
-     - 0.0015 (0 %)
-     - 0.0011 (0 %)
+     - 0.0014 (0 %)
+     - 0.0008 (0 %)
      - 0.089
-     - 0.0036 (0 %)
-     - 0.0028 (0 %)
+     - 0.0034 (0 %)
+     - 0.0027 (0 %)
    * - clamps, power-down switches
      - 561
      - 0.0000 (0 %)
@@ -1665,27 +1667,30 @@ After the diet (the circuits of commit 3077f78):
      - 0.0000 (0 %)
    * - groups, root sum of squares
      - 48451, and 25536 of MIM
-     - 0.1166
-     - 0.0634
-     - 0.0775
-     - 0.1632
+     - 0.1137
+     - 0.0668
+     - 0.0805
+     - 0.1521
      - 0.089 (none drawn)
-     - 0.2580
-     - 0.1301
+     - 0.2595
+     - 0.1169
    * - every device drawn
      - 
-     - 0.1172
-     - 0.0606
-     - 0.0863
-     - 0.1693
-     - 0.269
-     - 0.2910
-     - 0.1390
+     - 0.1152
+     - 0.0629
+     - 0.0839
+     - 0.1691
+     - 0.267
+     - 0.2660
+     - 0.1178
 
-The two tables draw 16 seeds each, but the netlists now hold other devices in another number,
-so the same seed draws other numbers. A group that did not change shows what that alone
-does: the unit nfets read 0.043 LSB on the 511 to 512 carry before and 0.086 LSB after.
-Sixteen seeds leave a sigma uncertain by about 18 %, and a pair of tables more than that. So
+The netlists now hold other devices in another number, so the same seed draws other numbers,
+and a sigma from 16 seeds is uncertain by about 18 % (11 % from 40). One group that did not
+change moved by more than that: the unit nfets read 0.043 LSB on the 511 to 512 carry before
+and 0.084 LSB after. By the kit's mismatch figures a half cell's nfet should move its current
+by about 0.069 % sigma and its resistor by about 0.055 %, which the 40-seed run follows
+(0.084 against 0.075 LSB) and the 16-seed run before the diet does not; we did not find out
+why, and the 100-seed records below show no wider DNL spread than the first release's. So
 we read each cut's cost from the groups that changed, next to what Pelgrom's law predicts:
 
 .. list-table::
@@ -1698,15 +1703,15 @@ we read each cut's cost from the groups that changed, next to what Pelgrom's law
    * - keep-alive sinks, 13,280 to 1,316 um2
      - zero code, their sigma
      - 0.016 uA
-     - 0.052 uA (16 % of the zero-code variance; three times the sigma, as the area predicts)
+     - 0.056 uA (23 % of the zero-code variance; 3.5 times the sigma, where the area predicts 3.2)
    * - ladder, 5,430 to 1,293 um2
      - 31 to 32 carry, its sigma
      - 0.032 LSB
-     - 0.061 LSB (twice, as the area predicts)
+     - 0.065 LSB (twice, as the area predicts)
    * - masters and copy, 2,370 to 4,740 um2, W/L 316 to 632
      - INL at 512, their sigma / zero code, their sigma
      - 0.215 LSB / 0.143 uA
-     - 0.126 LSB / 0.118 uA
+     - 0.108 LSB / 0.101 uA
    * - master A's cascode, L 0.5 to L 1
      - endpoint INL, nothing drawn
      - 0.201 LSB
@@ -1714,11 +1719,11 @@ we read each cut's cost from the groups that changed, next to what Pelgrom's law
    * - servo pairs up and fold sources down, 19,841 to 15,875 um2
      - NA - NB, root sum of the groups / every device drawn
      - 0.329 / 0.343 mV
-     - 0.258 / 0.291 mV
+     - 0.260 / 0.266 mV
    * - bias, 13,972 to 4,354 um2
      - NA - NB / zero code, its sigma
      - 0.004 mV / 0.003 uA
-     - 0.004 mV / 0.003 uA
+     - 0.003 mV / 0.003 uA
 
 Device area by block, from the same two runs (w times l of every kit device, through the
 converter's hierarchy; the servo and the clamp count twice):

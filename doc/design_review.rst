@@ -83,7 +83,7 @@ column says so.
      - minor
      - Ladder resistors of 1.41 um by 203 um (290 um2), leg-5 switch 5.6 um2. The second
        release's area work took them to 0.69 um by 98.6 um (68 um2): the ladder carry then
-       reads 0.061 LSB sigma over 16 seeds at tt, against the 0.075 LSB of the architecture's
+       reads 0.063 LSB sigma over 40 seeds at tt, against the 0.075 LSB of the architecture's
        budget (design notes, Area).
      - linearity with 8 samples at every corner
    * - R10
