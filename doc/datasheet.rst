@@ -110,13 +110,13 @@ A typical load, as the benches drive it:
      - the register's outputs move, then the decoder's
    * - +5 ns
      - LOAD falls; CLK may stop
-   * - up to 1.30 us
-     - the pin current is within 0.5 LSB of its final value (worst sample, ss_cold)
+   * - up to 1.42 us
+     - the pin current is within 0.5 LSB of its final value (worst sample, ff_hot, run R)
 
 Results
 -------
 
-Every row of the specification and of the project's own, from CI's run of commit 9dbdb05
+Every row of the specification and of the project's own, from CI's run of commit 861e45c
 (run R below), with the worst mismatch sample at the worst corner of tt, ss_cold (ss,
 1.62 V, -20 C, high resistors) and ff_hot (ff, 1.98 V, 105 C, low resistors). "Extracted"
 means the core extracted from its layout and the other blocks as schematics with junction
@@ -135,123 +135,123 @@ every block is drawn.
      - from
    * - DNL, 8 samples at each corner
      - 0.5 LSB
-     - 0.24 LSB
-     - 0.26 LSB
-     - ss_cold sample 3
+     - 0.30 LSB
+     - 0.20 LSB
+     - ss_cold sample 2
      - extracted
    * - INL, 8 samples
      - 1 LSB
-     - 0.92 LSB
-     - 0.08 LSB
-     - ss_cold sample 2
+     - 0.46 LSB
+     - 0.54 LSB
+     - ss_cold sample 8
      - extracted
    * - INL, stretch, 8 samples
      - 0.5 LSB
-     - 0.92 LSB
-     - missed, printed only
-     - ss_cold sample 2
+     - 0.46 LSB
+     - met, printed only
+     - ss_cold sample 8
      - extracted
    * - compliance, pin 0.2 V to 1.0 V at code 1023, 8 samples
      - 0.5 LSB
-     - 0.23 LSB
-     - 0.27 LSB
-     - ss_cold sample 2
+     - 0.21 LSB
+     - 0.29 LSB
+     - ss_cold sample 6
      - extracted
    * - compliance with VDD at 1.62 V (project row), 8 samples
      - 0.5 LSB
-     - 0.34 LSB
-     - 0.16 LSB
-     - ff_hot at 1.62 V, sample 2
+     - 0.30 LSB
+     - 0.20 LSB
+     - ff_hot at 1.62 V, sample 6
      - extracted
    * - compliance to 1.1 V at 1.62 V, stretch, 8 samples
      - 0.5 LSB
-     - 0.80 LSB
+     - 0.71 LSB
      - missed, printed only
      - ff_hot at 1.62 V, sample 2
      - extracted
    * - phase margin, both loops, both views, 4 samples
      - 60 deg
-     - 66.8 deg
-     - 6.8 deg
-     - ff_hot sample 2
+     - 63.3 deg
+     - 3.3 deg
+     - tt sample 1
      - extracted
    * - settling 256 to 768, 4 samples
      - 2 us
-     - 1.30 us
-     - 0.70 us
-     - ss_cold sample 4
+     - 1.42 us
+     - 0.58 us
+     - ff_hot sample 4
      - extracted
    * - settling, worst of four steps (project row)
      - 2 us
-     - 1.30 us
-     - 0.70 us
-     - ss_cold sample 4
+     - 1.42 us
+     - 0.58 us
+     - ff_hot sample 4
      - extracted
    * - settling, worst of 768 to 0, 0 to 1023 and 1023 to 0 (project row), 4 samples
      - 2 us
-     - 1.63 us
-     - 0.37 us
-     - ss_cold sample 4
+     - 1.76 us
+     - 0.24 us
+     - ff_hot sample 1
      - extracted
    * - supply current at code 1023
      - 0.7 mA
-     - 0.400 mA
-     - 0.300 mA
+     - 0.393 mA
+     - 0.307 mA
      - tt
      - extracted
    * - transfer error at tt, codes loaded through the register
      - 1 %
-     - 0.27 %
-     - 0.73 %
+     - 0.05 %
+     - 0.95 %
      - tt
      - extracted
    * - transfer error, 4 samples
      - 2 %
-     - 0.58 %
-     - 1.42 %
-     - ss_cold sample 2
+     - 0.43 %
+     - 1.57 %
+     - ss_cold sample 3
      - extracted
    * - start-up to code 768, supply ramp and EN wake-up, 4 samples
      - 20 us
-     - 14.0 us
-     - 6.0 us
-     - ss_cold sample 1
+     - 12.0 us
+     - 8.0 us
+     - ss_cold sample 4
      - extracted
    * - supply current with EN low at tt (project row), 2 samples
      - 1 uA
-     - 0.036 uA
-     - 0.964 uA
+     - 0.027 uA
+     - 0.973 uA
      - tt sample 2
      - extracted
    * - supply current with EN low at ff_hot (project row), 2 samples
      - 10 uA
-     - 0.229 uA
-     - 9.77 uA
-     - ff_hot sample 1
+     - 0.223 uA
+     - 9.78 uA
+     - ff_hot sample 2
      - extracted
    * - pin current with EN low (project row), 2 samples
      - 0.1 uA
-     - 7.9 pA
+     - 29 pA
      - 0.1 uA
-     - ff_hot sample 1
+     - ff_hot sample 2
      - extracted
    * - mean shift, 50 mV of VDD ripple at 1 and 20 MHz (project row), 2 samples
      - 0.5 LSB
-     - 0.33 LSB
-     - 0.17 LSB
+     - 0.25 LSB
+     - 0.25 LSB
      - ff_hot sample 1
      - extracted
    * - NA - NB offset, sigma over 30 seeds (project row)
      - 0.375 mV
-     - 0.362 mV
-     - 0.013 mV
+     - 0.271 mV
+     - 0.104 mV
      - tt
      - extracted
    * - model against transistors, all codes, 8 samples
      - 0.2 LSB
-     - 0.013 LSB
-     - 0.187 LSB
-     - ss_cold sample 4
+     - 0.019 LSB
+     - 0.181 LSB
+     - ss_cold sample 8
      - model and extracted
    * - logic testbench failures
      - 0
@@ -279,27 +279,27 @@ every block is drawn.
      - routed logic
    * - DNL of the core alone, NA and NB held, 8 samples
      - 0.5 LSB
-     - 0.27 LSB
      - 0.23 LSB
-     - ff_hot sample 1
+     - 0.27 LSB
+     - ff_hot sample 6
      - extracted
 
 Runs:
 
 - R: ``signoff run signoff/ikatrim.toml`` and ``signoff run signoff/ikatrim_core.toml`` in
-  ``.ci/run`` on a clean clone of commit 9dbdb05, HOME empty, 8 cores, 632 s, 2026-12-25.
-- M: ``make records`` at commit d53c306 (doc/linearity_records.rst).
-- P: ``make datasheet-plots`` on the sources of commit 1b7a8cc, nominal sample (the curves
-  below). The model's output conductance has been taken across the pin's range since then,
-  which moves its sweep by less than 1e-5 LSB.
+  ``.ci/run`` on a clean clone of commit 861e45c, HOME empty, 8 cores, 516 s, 2026-12-25.
+- M: ``make records`` at commit b15ca55 (doc/linearity_records.rst).
+- P: ``make datasheet-plots`` at commit b15ca55, nominal sample (the curves below, and the
+  response from VDD to the pin).
 - F: ``signoff sim signoff/ikatrim.toml BENCH --corner C --samples 0 -j 1`` for top,
   settle, servo_ac, startup, power_down, supply_rejection and compliance at tt, ss_cold and
-  ff_hot, on the sources of commit f996cd9, nominal sample, outside CI, 2026-12-25.
-- V: the command of ``make shared-vref`` at commit 7fad511, its three corners run side by
+  ff_hot, on the sources of commit fb47492, nominal sample, outside CI, 2026-12-25.
+- V: the command of ``make shared-vref`` at commit 50f3acb, its three corners run side by
   side.
-- Z: ``make zero-code`` (doc/zero_code_records.rst).
-- PSR: ``make supply-rejection-plot`` at commit 1fc18c8; its gnuplot step was run again by
-  hand on the same data, since gnuplot had to be installed first.
+- Z: ``make zero-code`` at commit b15ca55 (doc/zero_code_records.rst).
+
+The circuits are the same in all of these commits; those after fb47492 change documents,
+tests, the contribution scripts and comments only.
 
 Over 100 seeds at each corner (run M, the model) no sample misses DNL or INL. The worst INL
 is 0.508 LSB at tt, 0.545 LSB at ss_cold and 0.497 LSB at ff_hot, against 1 LSB; the first
@@ -315,13 +315,13 @@ Other figures
      - value
      - from
    * - zero-code output (the bleed), every linearity sweep
-     - 3.11 uA to 4.27 uA
+     - 3.23 uA to 4.14 uA
      - R, linearity, 8 samples at each corner
    * - supply current at code 1023, tt
-     - 0.400 mA
+     - 0.393 mA
      - R, top
    * - core area as drawn
-     - 0.144 mm2 (144,280 um2)
+     - 0.041 mm2 (41,477 um2)
      - R, ikatrim_core
    * - output noise density at code 512, tt
      - 24.6 pA/sqrt(Hz) at 1 kHz, 10.7 at 10 kHz, 8.1 at 100 kHz, 11.6 at 1 MHz
@@ -366,7 +366,7 @@ the integral of the distance from final up to the settling time.
      - 33 LSB / 0.69 LSB x us / 0.052 us
      - 33 LSB / 0.93 LSB x us / 0.100 us
 
-Over four mismatch samples the worst of the three large steps is 1.63 us (ss_cold sample 4,
+Over four mismatch samples the worst of the three large steps is 1.76 us (ff_hot sample 1,
 run R), against the 2 us of the project's row settling_large. The reset was not simulated on its
 own; it clears the register, and the switches then move as on a load of code 0.
 
@@ -375,7 +375,7 @@ the logic static and the pin held through 1 kohm: ngspice has no periodic noise 
 and its devices are silent in a transient.
 
 The model is static. It gives the final pin current of a code at once, while the circuit
-takes up to 1.30 us to settle within 0.5 LSB after a load (row settling), and up to 1.63 us
+takes up to 1.42 us to settle within 0.5 LSB after a load (row settling), and up to 1.76 us
 after a step that empties a servo node (run R).
 
 Power-down
@@ -447,7 +447,7 @@ Run F, nominal sample, with the core extracted.
      - 89 / 344 uA/V
 
 The project's row ripple_shift holds the mean shift at 0.5 LSB over two mismatch samples at
-each corner; its worst is 0.33 LSB at ff_hot sample 1 (run R). The ripple itself is not held: above the loop's
+each corner; its worst is 0.25 LSB at ff_hot sample 1 (run R). The ripple itself is not held: above the loop's
 crossover near 0.5 MHz, VDD's ripple reaches the pin, so a load that must not see it needs
 its own filter. A tenfold cut of the 20 MHz ripple was an aim of this release and is not
 reached (design notes, Supply rejection).
@@ -461,7 +461,7 @@ holds its Miller capacitors at VDD and adds nothing that these figures can tell.
 .. image:: plots/supply_rejection_tt.png
 
 Response from VDD to the pin current at tt, codes 0, 512 and 1023 (``make
-supply-rejection-plot``, run PSR, listed under Results).
+supply-rejection-plot``, part of run P).
 
 Zero-code output
 ----------------

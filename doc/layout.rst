@@ -109,8 +109,10 @@ Every port is labelled in the top cell with the schematic's name.
 Results
 -------
 
-The figures below come from the signoff run of commit eff6695 (``signoff run
-signoff/ikatrim_core.toml -j 3``), with the drawing described above. It ended SIGNOFF PASS.
+The figures below come from CI's run of commit 861e45c (``signoff run
+signoff/ikatrim_core.toml`` in ``.ci/run`` on a clean clone), with the drawing described
+above. It ended SIGNOFF PASS. The first release drew the core at 144,280 um2, with a ring
+around every unit resistor and 28 half cells.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +132,7 @@ signoff/ikatrim_core.toml -j 3``), with the drawing described above. It ended SI
    * - planted fault unit_resistor_short
      - caught by LVS
 
-The whole DAC's linearity bench on the extracted core of the same commit (``signoff sim
+The whole DAC's linearity bench on the extracted core of commit eff6695 (``signoff sim
 signoff/ikatrim.toml linearity --corner tt --samples 0``) read a DNL of 0.013 LSB and an INL
 of 0.088 LSB, monotonic.
 

@@ -75,58 +75,55 @@ small step. At VREF the clamp is off and leaks under 1 nA at 105 C.
 ## Results
 
 doc/datasheet.rst gives every row with its limit, worst figure, margin and source, and the
-main curves. In short, from CI's run of commit 9dbdb05 (run R: `.ci/run` on a clean clone,
-HOME empty, 2026-12-25, 632 s on this machine's 8 cores, planted faults included), with the
+main curves. In short, from CI's run of commit 861e45c (run R: `.ci/run` on a clean clone,
+HOME empty, 2026-12-25, 516 s on this machine's 8 cores, planted faults included), with the
 core extracted from its layout and the other blocks as schematics with junction areas and
 estimated wire loads, at tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_hot (ff,
 1.98 V, 105 C, low resistors) with the mismatch samples each row asks for:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| DNL, 8 samples | 0.5 LSB | 0.24 LSB | ss_cold sample 3; monotonic in all 24 sweeps |
-| INL, 8 samples | 1 LSB | 0.92 LSB | ss_cold sample 2 |
-| INL, stretch, 8 samples | 0.5 LSB | 0.92 LSB, missed, printed only | ss_cold sample 2 |
-| compliance, pin 0.2 V to 1.0 V, 8 samples | 0.5 LSB | 0.23 LSB | ss_cold sample 2 |
-| compliance at 1.62 V (project row), 8 samples | 0.5 LSB | 0.34 LSB | ff_hot at 1.62 V, sample 2 |
-| the same to 1.1 V, stretch, 8 samples | 0.5 LSB | 0.80 LSB, missed, printed only | ff_hot at 1.62 V, sample 2 |
-| phase margin, both loops, both views, 4 samples | 60 deg | 66.8 deg | ff_hot sample 2 |
-| settling 256 to 768, and worst of four steps (project row), 4 samples | 2 us | 1.30 us | ss_cold sample 4, 256 to 768 |
-| settling of the large steps 768 to 0, 0 to 1023, 1023 to 0 (project row), 4 samples | 2 us | 1.63 us | ss_cold sample 4 |
-| start-up at code 768, supply ramp and EN wake-up, 4 samples | 20 us | 14.0 us | ss_cold sample 1 |
-| transfer error at tt / 4 samples | 1 % / 2 % | 0.27 % / 0.58 % | tt / ss_cold sample 2 |
-| supply current at code 1023, tt | 0.7 mA | 0.400 mA | tt |
-| supply current with EN low, tt / ff_hot (project rows), 2 samples | 1 uA / 10 uA | 0.036 uA / 0.229 uA | tt sample 2 / ff_hot sample 1 |
-| pin current with EN low (project row), 2 samples | 0.1 uA | 7.9 pA | ff_hot sample 1 |
-| mean shift for 50 mV of VDD ripple at 1 and 20 MHz (project row), 2 samples | 0.5 LSB | 0.33 LSB | ff_hot sample 1, code 1023, 20 MHz |
-| NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.362 mV | tt |
-| model against transistors, all codes, 8 samples | 0.2 LSB | 0.013 LSB | ss_cold sample 4 |
+| DNL, 8 samples | 0.5 LSB | 0.30 LSB | ss_cold sample 2; monotonic in all 24 sweeps |
+| INL, 8 samples | 1 LSB | 0.46 LSB | ss_cold sample 8 |
+| INL, stretch, 8 samples | 0.5 LSB | 0.46 LSB, met (printed only) | ss_cold sample 8 |
+| compliance, pin 0.2 V to 1.0 V, 8 samples | 0.5 LSB | 0.21 LSB | ss_cold sample 6 |
+| compliance at 1.62 V (project row), 8 samples | 0.5 LSB | 0.30 LSB | ff_hot at 1.62 V, sample 6 |
+| the same to 1.1 V, stretch, 8 samples | 0.5 LSB | 0.71 LSB, missed, printed only | ff_hot at 1.62 V, sample 2 |
+| phase margin, both loops, both views, 4 samples | 60 deg | 63.3 deg | tt sample 1 |
+| settling 256 to 768, and worst of four steps (project row), 4 samples | 2 us | 1.42 us | ff_hot sample 4 |
+| settling of the large steps 768 to 0, 0 to 1023, 1023 to 0 (project row), 4 samples | 2 us | 1.76 us | ff_hot sample 1 |
+| start-up at code 768, supply ramp and EN wake-up, 4 samples | 20 us | 12.0 us | ss_cold sample 4 |
+| transfer error at tt / 4 samples | 1 % / 2 % | 0.05 % / 0.43 % | tt / ss_cold sample 3 |
+| supply current at code 1023, tt | 0.7 mA | 0.393 mA | tt |
+| supply current with EN low, tt / ff_hot (project rows), 2 samples | 1 uA / 10 uA | 0.027 uA / 0.223 uA | tt sample 2 / ff_hot sample 2 |
+| pin current with EN low (project row), 2 samples | 0.1 uA | 29 pA | ff_hot sample 2 |
+| mean shift for 50 mV of VDD ripple at 1 and 20 MHz (project row), 2 samples | 0.5 LSB | 0.25 LSB | ff_hot sample 1 |
+| NA - NB offset, sigma over 30 seeds (project row) | 0.375 mV | 0.271 mV | tt |
+| model against transistors, all codes, 8 samples | 0.2 LSB | 0.019 LSB | ss_cold sample 8 |
 | logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
 | logic's worst slack, flow's slow and fast corners / violations | 0 ns / 0 | 0.32 ns / 0 | routed logic |
-| DNL of the core alone, NA and NB held, 8 samples | 0.5 LSB | 0.27 LSB | ff_hot sample 1 |
+| DNL of the core alone, NA and NB held, 8 samples | 0.5 LSB | 0.23 LSB | ff_hot sample 6 |
 
-Both configurations end in SIGNOFF PASS. The core is 0.144 mm2 as drawn (144,280 um2).
-The worst INL over the 24 sweeps is 0.92 LSB, against 0.73 LSB in the first release's CI run.
-At ss_cold sample 2 the first release reads 0.47 LSB; the DNL at codes 1, 32 and 64 differ
-between the two as well, and a scratch copy without the clamps and the power-down switches
-still reads 0.917 LSB (``signoff sim ... linearity --corner ss_cold --samples 2`` on commit
-1f37301, on 7fad511 and on such a copy). We read this as the same seeds drawing other
-mismatch since the bias and the bench gained devices, so 0.92 LSB is another draw from the
-spread whose worst over 100 seeds is 0.998 LSB; we did not find which change moved the
-draws.
+Both configurations end in SIGNOFF PASS. The core is 0.041 mm2 as drawn (41,477 um2), against
+0.144 mm2 in the first release, and the four analog blocks hold 73,400 um2 of devices against
+100,600 (design notes, Area). The area went where the mismatch-contribution table asked for
+it. The masters and copy doubled and master A's cascode now holds its drain to the copy's,
+and the worst INL over the 24 sweeps fell from 0.92 LSB to 0.46 LSB; the keep-alive sinks,
+the bias, the fold sources and the ladder gave their area.
 
 Figures outside the rows, each from the run named in the datasheet (nominal sample): the
-mean holds within 0.5 LSB under supply ripple, but the pin carries 73 to 86 LSB of ripple
-peak to peak at 1 MHz and 306 to 510 LSB at 20 MHz; a tenfold cut of the latter was an aim
+mean holds within 0.5 LSB under supply ripple, but the pin carries 76 to 89 LSB of ripple
+peak to peak at 1 MHz and 272 to 491 LSB at 20 MHz; a tenfold cut of the latter was an aim
 of this release and is not reached (design notes, Supply rejection). The zero-code output is
-3.66 uA at tt with a sigma of 0.15 uA over 100 seeds (3.36 to 3.95 uA mean over the corners,
-doc/zero_code_records.rst). The largest steps settle in 1.56 to 1.63 us with 55 to 60 LSB of
-excursion; the carry 511 to 512 and back glitches by 33 to 41 LSB for 0.56 to 0.88 LSB x us.
-EN low leaves 0.027 to 0.229 uA of leakage, and after EN rises the pin overshoots by 138 to
-452 LSB and is within 0.5 LSB of final after 8.5 to 13.9 us. Over 100 seeds at each corner the
-model finds no DNL or INL miss, but the worst INL is 0.998 LSB at ss_cold
-(doc/linearity_records.rst, from the first release's circuit). The crossings of the ranges
-are in doc/crossings.rst, from an earlier commit. Unmet figures and parts not built yet stand
-in signoff/pending.
+3.72 uA at tt with a sigma of 0.10 uA over 100 seeds (3.42 to 3.99 uA mean over the corners,
+doc/zero_code_records.rst). The largest steps settle in 1.65 to 1.72 us with 60 to 65 LSB of
+excursion; the carry 511 to 512 and back glitches by 27 to 35 LSB for 0.57 to 0.93 LSB x us.
+EN low leaves 0.022 to 0.215 uA of leakage, and after EN rises the pin overshoots by 324 to
+742 LSB and is within 0.5 LSB of final after 7.9 to 11.8 us. Over 100 seeds at each corner the
+model finds no DNL or INL miss; the worst INL is 0.545 LSB at ss_cold, against 0.998 LSB in
+the first release (doc/linearity_records.rst). The crossings of the ranges are in
+doc/crossings.rst, from an earlier commit. Unmet figures and parts not built yet stand in
+signoff/pending.
 
 ## Using it
 
@@ -166,31 +163,29 @@ fixed-seed mismatch samples where the rows ask for them. The pin is held through
 
 | bench | rows | how | one run in CI |
 |---|---|---|---|
-| linearity | dnl, inl | DC sweep of all 1024 codes through ikatrim_converter, decoder included, register left out, in Gray order, each point started from the one before; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | 12 to 42 s |
-| model | model_agreement | command bench: benches/model_blocks.sp measures the model's parameters in place, Icarus runs model/ikatrim.sv over all codes, then the linearity deck runs at the same corner and seed (scripts/model.tcl) | 25 to 61 s |
-| core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | 2 to 7 s |
-| compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | 1 to 3 s |
-| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 12 to 16 s |
-| settle | settling, settling_steps, settling_large | codes loaded through the register: 256 to 768, 768 to 256, 287 to 799, 799 to 287, then 768 to 0, 0 to 1023, 1023 to 0 and the carry both ways (512 to 511, 511 to 512); scripts/steps.tcl prints settling, the largest excursion beyond final and, for the carry, the glitch area | 38 to 47 s |
-| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 19 to 30 s |
-| startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded; later EN is low for 6 us. scripts/startup.tcl gives the worse of the two start-ups and the wake-up's excursion | 20 to 26 s |
-| power_down | off_supply_current, off_supply_current_hot, off_pin_current | code 768, EN low for 10 us: supply and pin current asleep, NA and NB, and the wake-up time (scripts/settle.tcl) | 20 to 25 s |
+| linearity | dnl, inl | DC sweep of all 1024 codes through ikatrim_converter, decoder included, register left out, in Gray order, each point started from the one before; scripts/linearity.tcl prints DNL, INL and the DNL at 0 to 1, 31 to 32 and 63 to 64 | 11 to 29 s |
+| model | model_agreement | command bench: benches/model_blocks.sp measures the model's parameters in place, Icarus runs model/ikatrim.sv over all codes, then the linearity deck runs at the same corner and seed (scripts/model.tcl) | 20 to 58 s |
+| core_linearity | dnl_core | the extracted core alone, NA and NB held at VREF, all 1024 codes | 2 to 5 s |
+| compliance | compliance, compliance_low_supply, compliance_stretch | code 1023, pin forced from 0.2 V to 1.1 V in 20 mV steps | 1 to 2 s |
+| servo_ac | phase_margin | Tian's method at the gate line and at the servo node of both loops, codes 0, 512 and 1023; scripts/loopgain.tcl | 9 to 14 s |
+| settle | settling, settling_steps, settling_large | codes loaded through the register: 256 to 768, 768 to 256, 287 to 799, 799 to 287, then 768 to 0, 0 to 1023, 1023 to 0 and the carry both ways (512 to 511, 511 to 512); scripts/steps.tcl prints settling, the largest excursion beyond final and, for the carry, the glitch area | 31 to 38 s |
+| top | function_typical, function, supply_current | the whole circuit loads codes 0, 1, 256, 511, 512, 768 and 1023 through its register, 3 us each; scripts/transfer.tcl | 20 to 27 s |
+| startup | startup | VDD ramps from zero in 5 us with the register in reset, then code 768 is loaded; later EN is low for 6 us. scripts/startup.tcl gives the worse of the two start-ups and the wake-up's excursion | 17 to 24 s |
+| power_down | off_supply_current, off_supply_current_hot, off_pin_current | code 768, EN low for 10 us: supply and pin current asleep, NA and NB, and the wake-up time (scripts/settle.tcl) | 12 to 13 s |
 | shared_vref | none, printed only | two copies on one VREF through 1 kohm, one asleep, one at 768, 50 mV of 20 MHz ripple on VDD from 2.5 us; the active pin's mean shift and ripple by scripts/ripple.tcl from two time steps, and VREF's ripple. Run by `make shared-vref` (signoff/records), not in CI | not in CI; about 27 minutes a corner, three side by side |
-| supply_rejection | ripple_shift | VDD alone rippled: small-signal response to the pin at codes 0, 512 and 1023 from 10 kHz to 100 MHz, then 50 mV of sine at 1 MHz and 20 MHz at codes 768 and 1023, each at two time steps; scripts/ripple.tcl gives the mean shift over whole periods, extrapolated to zero step, and the peak-to-peak | 132 to 150 s |
-| offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 1 to 3 s |
-| logic | logic_bench, logic_reset | command bench: the register's testbench and reset test around the model in Icarus (scripts/logic.tcl) | 1 s |
-| flow | flow_slack, flow_violations | command bench: the stock OpenROAD flow on register and decoder, slow and fast corners with a 5 % derate (scripts/flow.tcl) | 54 s |
+| supply_rejection | ripple_shift | VDD alone rippled: small-signal response to the pin at codes 0, 512 and 1023 from 10 kHz to 100 MHz, then 50 mV of sine at 1 MHz and 20 MHz at codes 768 and 1023, each at two time steps; scripts/ripple.tcl gives the mean shift over whole periods, extrapolated to zero step, and the peak-to-peak | 114 to 130 s |
+| offset | offset_sigma | NA - NB at codes 0, 31 and 1023 from an operating point | 1 to 2 s |
+| logic | logic_bench, logic_reset | command bench: the register's testbench and reset test around the model in Icarus (scripts/logic.tcl) | under 1 s |
+| flow | flow_slack, flow_violations | command bench: the stock OpenROAD flow on register and decoder, slow and fast corners with a 5 % derate (scripts/flow.tcl) | 47 s |
 
 The times are wall times of single runs in run R, with eight runs side by side, read from
 the first and last file times of each run folder. The sign-off of signoff/ikatrim.toml made
 24 linearity runs, 24 of model, 48 of compliance, 12 each of servo_ac, settle and startup,
 13 of top, 30 of offset, 6 each of power_down and supply_rejection, and one each of logic
-and flow. Its spec check took 564 s, and the whole CI, the core's configuration and all four
-planted faults included, 632 s. Earlier clean-clone runs of commits 7fad511 and 0a9665f,
-which differ only in test drivers, documents and signoff/pending, gave the same figures in
-686 s and 658 s. The first release's CI took 1440 s and 1735 s for fewer
-runs; single runs here are 2 to 5 times shorter than the times recorded then for the same
-benches, which we have not looked into. CI has not been run on fewer cores.
+and flow. Its spec check took 464 s, and the whole CI, the core's configuration and all four
+planted faults included, 516 s. CI's run of commit 9dbdb05, before the area work, took 632 s
+for the same runs, and the first release's took 1440 s and 1735 s for fewer runs. CI has not
+been run on fewer cores.
 
 ngspice reads the kit in HSPICE compatibility, where a `.dc` sweep solves every point as a new
 operating point by gmin stepping; each DC-sweep deck holds one event-driven bridge, which
