@@ -50,6 +50,7 @@ xrp PT PS VSS sky130_fd_pr__res_high_po w=1.41 l=63.24
 xrq PS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=324.1
 xcp VCP VCP PS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=3.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
 xsc VCP VCN SC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* replica current from a shrunken half cell, as for PB
 xhc SC IREF SR VSS sky130_fd_pr__nfet_01v8 w=16 l=5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xhr SR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=65.1
 

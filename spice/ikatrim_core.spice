@@ -33,7 +33,7 @@ x1 D VBN VSS ikatrim_half
 .subckt ikatrim_keepalive T VBN VCN VSS
 xc T VCN D VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 * W/L 12.8, so VBN gives it the half cells' density; 205 um2 keeps KA - KC near 30 nA
-xm D VBN S VSS sky130_fd_pr__nfet_01v8 w=51.2 l=4 nf=4 ad=7.42 as=11.14 pd=54.1 ps=81.2
+xm D VBN S VSS sky130_fd_pr__nfet_01v8 w=51.2 l=4 nf=4 ad=7.42 as=11.14 pd=52.36 ps=78.54
 * 7.9 kohm at the unit resistor's width; 194 um2 keeps KA - KC near 40 nA
 xr S VSS VSS sky130_fd_pr__res_high_po w=2.85 l=68
 .ends ikatrim_keepalive
