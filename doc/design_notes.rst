@@ -109,7 +109,8 @@ two thresholds. We first took that difference for a gain error alone. The mismat
 contribution runs (section Area) showed that it also bends the transfer: at L 0.5 master A's
 drain sat 60 mV below the copy's at tt, by an amount that moves with the code, and the
 undrawn circuit read 0.20 LSB of INL. Master A's cascode is now W 200 L 1, which keeps the
-two drains within 10 mV and the node view above 63 degrees; master B's stays at L 0.5.
+two drains within 14 mV at code 512 and the node view above 63 degrees; master B's stays
+at L 0.5.
 
 NA - NB offset
 --------------
@@ -1518,17 +1519,19 @@ What changed, with the table's reason:
   so that simulation carries the segments' contact heads on both sides.
 - Masters and copy: W 1000 L 1.58 instead of W 500, twice the area at twice the W/L, so
   closer to weak inversion, where gm/I moves less with the current.
-- Master A's cascode: W 200 L 1 instead of W 100 L 0.5. Its drain now sits within 10 mV of
-  the copy's at every corner (1.371 against 1.381 V at tt, code 512), and the top bench's
-  transfer error at tt fell from 0.27 % to 0.05 %. Master B's cascode stays at L 0.5.
+- Master A's cascode: W 200 L 1 instead of W 100 L 0.5. At code 512 its drain now sits 10,
+  3 and 14 mV below the copy's at tt, ss_cold and ff_hot (1.371 against 1.381 V at tt),
+  against 59, 37 and 80 mV before, and the top bench's transfer error at tt fell from 0.27 %
+  to 0.05 %. Master B's cascode stays at L 0.5.
 - Servo: input pair W 220 L 5.5 (1,210 um2) instead of W 200 L 5, fold sources W 85 L 14.1
   (1,200 um2, W/L 6 as before) instead of W 120 L 20.
 - Bias: every resistor that only sets a current or a ratio is 0.69 or 1.41 um wide (the
   VCP divider stays at 1.41 for its ratio), the half cells that feed PB and the VCP diode are
   W 16 L 5, and the fold-source replica is a half replica at 3.2 uA. The replica of the unit
-  that sets VBN is unchanged. Every bias line sits within 11 mV of its old value at all three
-  corners (scratch operating point at code 512), except master A's drain, which moved on
-  purpose.
+  that sets VBN is unchanged but for its resistors, now in three segments as the units'. Every
+  bias line (VBN, VCN, VCP, VBA, VBS, VBC and PB) sits within 12 mV of its old value at all
+  three corners, and PB's current is 0.9 % below the replica half cell's at tt and ff_hot and
+  2.2 % below at ss_cold (scratch operating points at code 512).
 
 After the diet (the circuits of commit 3077f78, 40 seeds: ``signoff sim
 signoff/records/ikatrim_records.toml contributions --corner tt --schematic --samples 40``, as

@@ -16,10 +16,10 @@ xq2c Q2B VSS VSS sky130_fd_pr__res_high_po w=2.85 l=90.84
 * PMOS mirror fed by a shrunken half cell (W/L 3.2 and 31 kohm, but short and narrow): the bias
 * needs the current, not unit matching. It has no cascode on VCN, because VCN comes from this
 * mirror and a cascode there would hold the whole bias off at power-up.
-* With slow PMOS at -20 C and 1.62 V, PB sits only 0.1 V above SQ and xhp is in triode, so
-* PB carries about 2 % less than the replica half cell. We leave it: VCN needs only to sit
-* above the cascodes' threshold, and 2 % less servo current moves the servo's gm and slew
-* by 2 %, which the settle and servo_ac runs at that crossing include
+* With slow PMOS at -20 C and 1.62 V, PB carries about 2 % less than the replica half cell
+* (1 % at tt and ff_hot). We leave it: VCN needs only to sit above the cascodes' threshold,
+* and 2 % less servo current moves the servo's gm and slew by 2 %, which the settle and
+* servo_ac runs at that corner include
 xhp PB IREF SQ VSS sky130_fd_pr__nfet_01v8 w=16 l=5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xhq SQ VSS VSS sky130_fd_pr__res_high_po w=0.69 l=65.1
 xp0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -17,8 +17,8 @@ xcc IOUT VCP DC VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=3.25 nf=32 ad=92.8 as=98
 * Master cascodes at the copy cascode's W/L but shorter. Their drains are the servo nodes,
 * which the loop holds, so they need no output resistance, and at the copy's length the drain
 * pole at the bleed current falls inside the Miller loop. Master A's is L 1, so that its drain
-* stays within 10 mV of the copy's over the codes: at L 0.5 the 60 mV between them bent the
-* transfer by 0.2 LSB. Master B's current never reaches the pin, so its cascode stays at L 0.5
+* sits within 14 mV of the copy's at code 512 over the corners: at L 0.5 the 59 mV between them
+* at tt bent the transfer by 0.2 LSB. Master B's current never reaches the pin, so its cascode stays at L 0.5
 xca NA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=204 ps=245
 xcb NB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 

@@ -108,8 +108,8 @@ Both configurations end in SIGNOFF PASS. The core is 0.041 mm2 as drawn (41,477 
 0.144 mm2 in the first release, and the four analog blocks hold 73,400 um2 of devices against
 100,600 (design notes, Area). The area went where the mismatch-contribution table asked for
 it. The masters and copy doubled and master A's cascode now holds its drain to the copy's,
-and the worst INL over the 24 sweeps fell from 0.92 LSB to 0.46 LSB; the keep-alive sinks,
-the bias, the fold sources and the ladder gave their area.
+and the worst INL over the 24 sweeps fell from 0.92 LSB (CI's run of commit 9dbdb05) to
+0.46 LSB; the keep-alive sinks, the bias, the fold sources and the ladder gave their area.
 
 Figures outside the rows, each from the run named in the datasheet (nominal sample): the
 mean holds within 0.5 LSB under supply ripple, but the pin carries 76 to 89 LSB of ripple
