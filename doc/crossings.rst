@@ -44,7 +44,7 @@ happens on this circuit.
      - ss_hot_high_res
      - sf_cold
      - fs_hot
-   * - transfer error, % of full scale (2)
+   * - transfer error, zero-code current removed, % of full scale (2)
      - 0.34
      - 0.24
      - 0.26
@@ -113,7 +113,8 @@ in bold: the compliance stretch to 1.1 V on the pin at 1.62 V, at the three hot
 crossings, as at ff_hot; it is a stretch row, printed only, and stands in signoff/pending
 with its figures. The worst settling, 1.71 us, is at ss, 105 C, 1.62 V with high resistors,
 where slow transistors and high temperature both lower the first stage's transconductance and
-the master's, so the loop crosses lowest there. The longest start-up, 11.7 us at sf, -20 C, is
+the master's, so the loop crosses lowest there. At ss, 105 C, 1.62 V with high resistors the
+large steps and the reset take longer than the 2 us of settling_large. The longest start-up, 11.7 us at sf, -20 C, is
 probably VBS coming down after VBA is up, as a rerun at ss_cold showed (design notes,
 Start-up slower with the larger fold sources); it was not traced at this crossing.
 

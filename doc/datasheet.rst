@@ -3,10 +3,10 @@ ikatrim datasheet
 
 ikatrim is a 10-bit current-output trim DAC for bias and clock-tuning points on a processor
 die, in SKY130 (sky130A). A code loaded into its register sets the pin current to code x
-100 nA, 0 to 102.3 uA, plus a small zero-code current, into a pin that the load holds
-anywhere from 0.2 V to 1.0 V. It runs from one 1.62 V to 1.98 V supply over -20 C to 105 C and
-is monotonic and matched without trim. The LSB is IREF/128, so the full scale follows the
-reference current.
+100 nA, 0 to 102.3 uA, plus a zero-code current of about 3.7 uA (37 LSB), into a pin that the
+load holds anywhere from 0.2 V to 1.0 V. It runs from one 1.62 V to 1.98 V supply over -20 C
+to 105 C and is monotonic and matched without trim. The LSB is IREF/128, so the full scale
+follows the reference current.
 
 The array steers each branch to one of two nodes, NA and NB, which two servo loops hold at
 VREF. The ladder and the array's drains therefore never see the pin. A cascoded copy of
@@ -110,7 +110,7 @@ A typical load, as the benches drive it:
      - the register's outputs move, then the decoder's
    * - +5 ns
      - LOAD falls; CLK may stop
-   * - up to 1.42 us
+   * - up to 1.42 us at tt, ss_cold and ff_hot, and within 2 us over the operating conditions
      - the pin current is within 0.5 LSB of its final value (worst sample, ff_hot, run R)
 
 Results
@@ -199,13 +199,13 @@ every block is drawn.
      - 0.307 mA
      - tt
      - extracted
-   * - transfer error at tt, codes loaded through the register
+   * - transfer error, zero-code current removed, at tt, codes loaded through the register
      - 1 %
      - 0.05 %
      - 0.95 %
      - tt
      - extracted
-   * - transfer error, 4 samples
+   * - transfer error, zero-code current removed, 4 samples
      - 2 %
      - 0.43 %
      - 1.57 %
@@ -366,17 +366,20 @@ the integral of the distance from final up to the settling time.
      - 33 LSB / 0.69 LSB x us / 0.052 us
      - 33 LSB / 0.93 LSB x us / 0.100 us
 
-Over four mismatch samples the worst of the three large steps is 1.76 us (ff_hot sample 1,
-run R), against the 2 us of the project's row settling_large. The reset was not simulated on its
-own; it clears the register, and the switches then move as on a load of code 0.
+Over four mismatch samples the worst of the three large steps is 1.76 us at tt, ss_cold and
+ff_hot (ff_hot sample 1, run R), against the 2 us of the project's row settling_large. The
+reset was not simulated on its own; it clears the register, and the switches then move as on
+a load of code 0. At ss, 105 C, 1.62 V with high resistors the large steps and the reset take
+longer than the 2 us of settling_large.
 
 The noise figures are an estimate from ngspice's ``.noise`` at the operating point, with
 the logic static and the pin held through 1 kohm: ngspice has no periodic noise analysis,
 and its devices are silent in a transient.
 
 The model is static. It gives the final pin current of a code at once, while the circuit
-takes up to 1.42 us to settle within 0.5 LSB after a load (row settling), and up to 1.76 us
-after a step that empties a servo node (run R).
+takes up to 1.42 us at tt, ss_cold and ff_hot to settle within 0.5 LSB after a load (row
+settling), and up to 1.76 us at tt, ss_cold and ff_hot after a step that empties a servo
+node (run R).
 
 Power-down
 ----------

@@ -1,9 +1,10 @@
 # ikatrim
 
 ikatrim is a 10-bit current-output trim DAC for bias and clock-tuning points on a processor
-die, in SKY130 (sky130A). It sources code x 100 nA, from 0 to 102.3 uA, into a pin that the
-load holds anywhere between 0.2 V and 1.0 V, from one 1.62 V to 1.98 V supply, over -20 C to
-105 C. It is monotonic and matched without trim.
+die, in SKY130 (sky130A). It sources code x 100 nA on top of a zero-code current of about
+3.7 uA (datasheet, Zero-code output), into a pin that the load holds anywhere between 0.2 V
+and 1.0 V, from one 1.62 V to 1.98 V supply, over -20 C to 105 C. It is monotonic and matched
+without trim.
 
 The array sinks its current from two nodes, NA and NB, that two servo loops hold at VREF
 (1.0 V). Each branch is steered to NA or NB, so the R-2R ladder always sees equal voltages
@@ -93,7 +94,7 @@ estimated wire loads, at tt, ss_cold (ss, 1.62 V, -20 C, high resistors) and ff_
 | settling 256 to 768, and worst of four steps (project row), 4 samples | 2 us | 1.42 us | ff_hot sample 4 |
 | settling of the large steps 768 to 0, 0 to 1023, 1023 to 0 (project row), 4 samples | 2 us | 1.76 us | ff_hot sample 1 |
 | start-up at code 768, supply ramp and EN wake-up, 4 samples | 20 us | 12.0 us | ss_cold sample 4 |
-| transfer error at tt / 4 samples | 1 % / 2 % | 0.05 % / 0.43 % | tt / ss_cold sample 3 |
+| transfer error, zero-code current removed, at tt / 4 samples | 1 % / 2 % | 0.05 % / 0.43 % | tt / ss_cold sample 3 |
 | supply current at code 1023, tt | 0.7 mA | 0.393 mA | tt |
 | supply current with EN low, tt / ff_hot (project rows), 2 samples | 1 uA / 10 uA | 0.027 uA / 0.223 uA | tt sample 2 / ff_hot sample 2 |
 | pin current with EN low (project row), 2 samples | 0.1 uA | 29 pA | ff_hot sample 2 |
@@ -116,14 +117,14 @@ mean holds within 0.5 LSB under supply ripple, but the pin carries 76 to 89 LSB 
 peak to peak at 1 MHz and 272 to 491 LSB at 20 MHz; a tenfold cut of the latter was an aim
 of this release and is not reached (design notes, Supply rejection). The zero-code output is
 3.72 uA at tt with a sigma of 0.10 uA over 100 seeds (3.42 to 3.99 uA mean over the corners,
-doc/zero_code_records.rst). The largest steps settle in 1.65 to 1.72 us with 60 to 65 LSB of
-excursion; the carry 511 to 512 and back glitches by 27 to 35 LSB for 0.57 to 0.93 LSB x us.
-EN low leaves 0.022 to 0.215 uA of leakage, and after EN rises the pin overshoots by 324 to
-742 LSB and is within 0.5 LSB of final after 7.9 to 11.8 us. Over 100 seeds at each corner the
-model finds no DNL or INL miss; the worst INL is 0.545 LSB at ss_cold, against 0.998 LSB in
-the first release (doc/linearity_records.rst). The crossings of the ranges are in
-doc/crossings.rst, from an earlier commit. Unmet figures and parts not built yet stand in
-signoff/pending.
+doc/zero_code_records.rst). The largest steps settle in 1.65 to 1.72 us at tt, ss_cold and
+ff_hot with 60 to 65 LSB of excursion; the carry 511 to 512 and back glitches by 27 to 35 LSB
+for 0.57 to 0.93 LSB x us. EN low leaves 0.022 to 0.215 uA of leakage, and after EN rises
+the pin overshoots by 324 to 742 LSB and is within 0.5 LSB of final after 7.9 to 11.8 us.
+Over 100 seeds at each corner the model finds no DNL or INL miss; the worst INL is 0.545 LSB
+at ss_cold, against 0.998 LSB in the first release (doc/linearity_records.rst). The
+crossings of the ranges are in doc/crossings.rst, from an earlier commit. Unmet figures and
+parts not built yet stand in signoff/pending.
 
 ## Using it
 
