@@ -114,7 +114,9 @@ crossings, as at ff_hot; it is a stretch row, printed only, and stands in signof
 with its figures. The worst settling, 1.71 us, is at ss, 105 C, 1.62 V with high resistors,
 where slow transistors and high temperature both lower the first stage's transconductance and
 the master's, so the loop crosses lowest there. At ss, 105 C, 1.62 V with high resistors the
-large steps and the reset take longer than the 2 us of settling_large. The longest start-up, 11.7 us at sf, -20 C, is
+large steps 0 to 1023 and 1023 to 0 and the reset take longer than the 2 us of settling_large
+(2.18 us and 2.03 us in the settle bench alone at that crossing on the circuits of commit
+e7e6c6f, nominal sample, datasheet run C). The longest start-up, 11.7 us at sf, -20 C, is
 probably VBS coming down after VBA is up, as a rerun at ss_cold showed (design notes,
 Start-up slower with the larger fold sources); it was not traced at this crossing.
 

@@ -3,10 +3,10 @@ ikatrim datasheet
 
 ikatrim is a 10-bit current-output trim DAC for bias and clock-tuning points on a processor
 die, in SKY130 (sky130A). A code loaded into its register sets the pin current to code x
-100 nA, 0 to 102.3 uA, plus a zero-code current of about 3.7 uA (37 LSB), into a pin that the
-load holds anywhere from 0.2 V to 1.0 V. It runs from one 1.62 V to 1.98 V supply over -20 C
-to 105 C and is monotonic and matched without trim. The LSB is IREF/128, so the full scale
-follows the reference current.
+100 nA, 0 to 102.3 uA, plus a zero-code current of about 3.7 uA (37 LSB, run Z, Zero-code
+output below), into a pin that the load holds anywhere from 0.2 V to 1.0 V. It runs from one
+1.62 V to 1.98 V supply over -20 C to 105 C and is monotonic and matched without trim. The
+LSB is IREF/128, so the full scale follows the reference current.
 
 The array steers each branch to one of two nodes, NA and NB, which two servo loops hold at
 VREF. The ladder and the array's drains therefore never see the pin. A cascoded copy of
@@ -111,7 +111,8 @@ A typical load, as the benches drive it:
    * - +5 ns
      - LOAD falls; CLK may stop
    * - up to 1.42 us at tt, ss_cold and ff_hot, and within 2 us over the operating conditions
-     - the pin current is within 0.5 LSB of its final value (worst sample, ff_hot, run R)
+     - the pin current is within 0.5 LSB of its final value (worst sample, ff_hot, run R; 1.77 us
+       at ss, 105 C, 1.62 V with high resistors, nominal sample, run C)
 
 Results
 -------
@@ -297,6 +298,9 @@ Runs:
 - V: the command of ``make shared-vref`` at commit 50f3acb, its three corners run side by
   side.
 - Z: ``make zero-code`` at commit b15ca55 (doc/zero_code_records.rst).
+- C: ``signoff sim signoff/crossings/ikatrim_crossings.toml settle --corner ss_hot_high_res
+  --samples 0 -j 1`` (ss, 105 C, 1.62 V, high resistors) on the sources of commit e7e6c6f,
+  nominal sample, outside CI, 2026-12-25.
 
 The circuits are the same in all of these commits; those after fb47492 change documents,
 tests, the contribution scripts and comments only.
@@ -369,8 +373,9 @@ the integral of the distance from final up to the settling time.
 Over four mismatch samples the worst of the three large steps is 1.76 us at tt, ss_cold and
 ff_hot (ff_hot sample 1, run R), against the 2 us of the project's row settling_large. The
 reset was not simulated on its own; it clears the register, and the switches then move as on
-a load of code 0. At ss, 105 C, 1.62 V with high resistors the large steps and the reset take
-longer than the 2 us of settling_large.
+a load of code 0. At ss, 105 C, 1.62 V with high resistors the large steps 0 to 1023 and 1023
+to 0 and the reset take longer than the 2 us of settling_large (2.18 us and 2.03 us, nominal
+sample, run C).
 
 The noise figures are an estimate from ngspice's ``.noise`` at the operating point, with
 the logic static and the pin held through 1 kohm: ngspice has no periodic noise analysis,

@@ -487,6 +487,22 @@ corner. Compliance at 1.62 V then read 0.31 LSB at worst over tt, ss_cold and ff
 samples and at the hot crossings, nominal sample. The stretch row, to 1.1 V on the pin,
 still reads 0.68 to 0.79 LSB at the hot corners; passive sizing cannot close it in 0.52 V.
 
+Copy output resistance below 16 Mohm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification asks the cascoded copy for at least 16 Mohm, and its row copy_rout waits
+for the drawn mirror. The schematic copy already falls short near 1.0 V on the pin at 1.62 V
+and 105 C. A scratch copy of the compliance deck that signoff sim writes at ff, 105 C,
+1.62 V, low resistors (crossing ff_hot_low_supply, nominal sample, commit e7e6c6f), with its
+sweep of the pin current at code 1023 written out, gives dV/dI over 0.1 V steps of 44 Mohm
+from 0.2 V to 0.3 V, 31 Mohm from 0.7 V to 0.8 V, 22 Mohm from 0.8 V to 0.9 V and 10.1 Mohm
+from 0.9 V to 1.0 V. The fall is steepest on the last step, where the pin leaves the copy
+stack the least headroom (note above); the devices' operating points were not printed. The
+full-scale change over the pin's range is still 0.30 LSB there, against 0.5, since the
+current falls by 10 nA on the last step and by under 5 nA on each of the others. tt and ss
+at 1.62 V and 105 C were not run. Nothing is changed for it yet, and the mirror_drawn row of
+signoff/pending says so.
+
 Layout: generated device drawn broken
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -888,6 +904,21 @@ The first excursion measure counted every distance from final after the pin came
 settling band. A plain exponential then read up to 0.5 LSB, the width of the band at the
 first point inside it. Distances inside the band no longer count, so a step that never leaves
 the band again reads 0, and the tests include such a step.
+
+Large steps at the slow hot crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row settling_large binds at tt, ss_cold and ff_hot only. At ss, 105 C, 1.62 V with high
+resistors, a crossing that those corners do not reach, the settle bench alone (datasheet run
+C, nominal sample) reads 2.18 us for 0 to 1023 and 2.03 us for 1023 to 0, and a reset moves
+the switches as 1023 to 0 does. 768 to 0 takes 1.88 us and the four small steps 1.64 to
+1.77 us. Slow transistors at 105 C and 1.62 V lower the transconductance of the first stage
+and of the master, so the loop crosses lowest there. servo_ac at that crossing puts the
+crossover of the gate-line views at 0.37 to 0.38 MHz with at least 71 degrees, against 0.51
+to 0.52 MHz at ss_cold (``signoff sim`` of servo_ac at each, nominal sample, on the circuits
+of commit e7e6c6f). The ratio, 0.72, is close to that of the settling times of 0 to 1023,
+1.66 us at ss_cold (datasheet run F) against 2.18 us. Nothing is changed for it yet, and the
+miss stands in signoff/pending as settling_large_crossing.
 
 Power-down
 ----------

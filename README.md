@@ -118,12 +118,13 @@ peak to peak at 1 MHz and 272 to 491 LSB at 20 MHz; a tenfold cut of the latter 
 of this release and is not reached (design notes, Supply rejection). The zero-code output is
 3.72 uA at tt with a sigma of 0.10 uA over 100 seeds (3.42 to 3.99 uA mean over the corners,
 doc/zero_code_records.rst). The largest steps settle in 1.65 to 1.72 us at tt, ss_cold and
-ff_hot with 60 to 65 LSB of excursion; the carry 511 to 512 and back glitches by 27 to 35 LSB
-for 0.57 to 0.93 LSB x us. EN low leaves 0.022 to 0.215 uA of leakage, and after EN rises
-the pin overshoots by 324 to 742 LSB and is within 0.5 LSB of final after 7.9 to 11.8 us.
-Over 100 seeds at each corner the model finds no DNL or INL miss; the worst INL is 0.545 LSB
-at ss_cold, against 0.998 LSB in the first release (doc/linearity_records.rst). The
-crossings of the ranges are in doc/crossings.rst, from an earlier commit. Unmet figures and
+ff_hot with 60 to 65 LSB of excursion, and in up to 2.18 us at ss, 105 C, 1.62 V with high
+resistors, a miss listed in signoff/pending; the carry 511 to 512 and back glitches by 27 to
+35 LSB for 0.57 to 0.93 LSB x us. EN low leaves 0.022 to 0.215 uA of leakage, and after EN
+rises the pin overshoots by 324 to 742 LSB and is within 0.5 LSB of final after 7.9 to
+11.8 us. Over 100 seeds at each corner the model finds no DNL or INL miss; the worst INL is
+0.545 LSB at ss_cold, against 0.998 LSB in the first release (doc/linearity_records.rst).
+The crossings of the ranges are in doc/crossings.rst, from an earlier commit. Unmet figures and
 parts not built yet stand in signoff/pending.
 
 ## Using it
